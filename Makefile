@@ -1,0 +1,57 @@
+# viepipe: stage 1 of a 10-bit, 2 MS/s pipelined ADC with harmonic distortion correction (IHP SG13G2)
+
+SHELL := /bin/bash
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/viepipe.toml
+
+CELL_SOURCES := $(wildcard cells/*.cir)
+CELLS := $(notdir $(CELL_SOURCES:.cir=))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all schematics netlists stage1 test pytest signoff pending crossings clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+# schematics from the cell sources (committed)
+schematics:
+	$(PYTHON) tools/sch_from_cir.py xschem $(CELL_SOURCES)
+
+# schematics laid out again in build/, compared with the committed ones by signoff's rebuilt check
+build/sch/.stamp: $(CELL_SOURCES) tools/sch_from_cir.py
+	$(PYTHON) tools/sch_from_cir.py build/sch $(CELL_SOURCES)
+	touch $@
+
+# xschem netlists of every cell
+netlists: $(NETLISTS) build/sch/.stamp
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q 'IS MISSING' $@ && { echo "$@: a symbol is missing"; rm -f $@; exit 1; } || true
+	@tail -n 1 $@ | grep -q '^\.end' || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
+
+# main job: the whole stage on transistors at the typical corner
+stage1: netlists
+	signoff sim $(CONFIG) stage1 --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

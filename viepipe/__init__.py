@@ -1,0 +1,1 @@
+"""Measurements and the behavioural model of the viepipe stage."""
