@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/viepipe.toml
 
@@ -10,10 +10,18 @@ CELL_SOURCES := $(wildcard cells/*.cir)
 CELLS := $(notdir $(CELL_SOURCES:.cir=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all schematics netlists stage1 test pytest signoff pending crossings clean
+.PHONY: all setup schematics netlists stage1 test pytest signoff pending crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists
+
+# packages from Debian and PyPI; the EDA tools (xschem, ngspice, signoff) and the kit come with the machine
+setup:
+	@for tool in xschem ngspice signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
 
 # schematics from the cell sources (committed)
 schematics:
@@ -35,7 +43,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@tail -n 1 $@ | grep -q '^\.end' || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
 
 # main job: the whole stage on transistors at the typical corner
-stage1: netlists
+stage1: setup netlists
 	signoff sim $(CONFIG) stage1 --corner tt
 
 pytest:
@@ -48,7 +56,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending

@@ -1,0 +1,136 @@
+* ra: residue transfer at 2 MS/s over +-0.75 delta at the amplifier input
+.include ../build/xschem/ra.spice
+.include lib/stage2_load.sp
+
+vdd vdd 0 {vdd}
+
+* references through their source impedance, decoupled on the bench
+vrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 20
+crefp vrefp 0 1n
+vrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 20
+crefn vrefn 0 1n
+vcm cm_src 0 {vcm}
+rcm cm_src vcm 20
+ccm vcm 0 1n
+
+* phases, 2 MHz: clk rises at 0 and falls at 250 ns of each cycle. The run opens in phi1,
+* so the operating point has the summing nodes at their reset level.
+vphi1 phi1_src 0 pulse({vdd} 0 252n 150p 150p 252.85n 500n)
+vphi1b phi1b_src 0 pulse(0 {vdd} 252n 150p 150p 252.85n 500n)
+vphi1e phi1e_src 0 pulse({vdd} 0 250.5n 150p 150p 254.35n 500n)
+vphi1eb phi1eb_src 0 pulse(0 {vdd} 250.5n 150p 150p 254.35n 500n)
+vphi2 phi2_src 0 pulse(0 {vdd} 258.5n 150p 150p 243.35n 500n)
+vphi2b phi2b_src 0 pulse({vdd} 0 258.5n 150p 150p 243.35n 500n)
+rphi1 phi1_src phi1 100
+rphi1b phi1b_src phi1b 100
+rphi1e phi1e_src phi1e 100
+rphi1eb phi1eb_src phi1eb 100
+rphi2 phi2_src phi2 100
+rphi2b phi2b_src phi2b 100
+
+* input: six settling cycles at zero, then one level a cycle, stepped early in phi1
+vx x 0 pwl(
++ 0 0.0000 519.8n 0.0000 520n 0.0000 1019.8n 0.0000 1020n 0.0000 1519.8n 0.0000 1520n 0.0000
++ 2019.8n 0.0000 2020n 0.0000 2519.8n 0.0000 2520n 0.0000 3019.8n 0.0000 3020n -0.1125
++ 3519.8n -0.1125 3520n -0.1050 4019.8n -0.1050 4020n -0.0975 4519.8n -0.0975 4520n -0.0900
++ 5019.8n -0.0900 5020n -0.0825 5519.8n -0.0825 5520n -0.0750 6019.8n -0.0750 6020n -0.0675
++ 6519.8n -0.0675 6520n -0.0600 7019.8n -0.0600 7020n -0.0525 7519.8n -0.0525 7520n -0.0450
++ 8019.8n -0.0450 8020n -0.0375 8519.8n -0.0375 8520n -0.0300 9019.8n -0.0300 9020n -0.0225
++ 9519.8n -0.0225 9520n -0.0150 10019.8n -0.0150 10020n -0.0075 10519.8n -0.0075 10520n 0.0000
++ 11019.8n 0.0000 11020n 0.0075 11519.8n 0.0075 11520n 0.0150 12019.8n 0.0150 12020n 0.0225
++ 12519.8n 0.0225 12520n 0.0300 13019.8n 0.0300 13020n 0.0375 13519.8n 0.0375 13520n 0.0450
++ 14019.8n 0.0450 14020n 0.0525 14519.8n 0.0525 14520n 0.0600 15019.8n 0.0600 15020n 0.0675
++ 15519.8n 0.0675 15520n 0.0750 16019.8n 0.0750 16020n 0.0825 16519.8n 0.0825 16520n 0.0900
++ 17019.8n 0.0900 17020n 0.0975 17519.8n 0.0975 17520n 0.1050 18019.8n 0.1050 18020n 0.1125)
+binp inp_src 0 v = {vcm} + 0.5*v(x)
+binn inn_src 0 v = {vcm} - 0.5*v(x)
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+
+* sampling capacitors: the input in phi1, vcm in phi2. The vcm switches are wide because a
+* transmission gate at mid-rail is about 8 kOhm at slow_cold for 4u/8u, which would slow the transfer.
+xsip inp phi1 botp 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xsipb inp phi1b botp vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xsin inn phi1 botn 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xsinb inn phi1b botn vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xscp vcm phi2 botp 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xscpb vcm phi2b botp vdd sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+xscn vcm phi2 botn 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
+xscnb vcm phi2b botn vdd sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+xcsp sump botp cap_cmim w=44.7u l=44.7u m=1
+xcsn sumn botn cap_cmim w=44.7u l=44.7u m=1
+
+* DAC at mid code: half of Cdac to each reference in phi2, so V_DAC = 0 with real switching
+xdhp sump dhp cap_cmim w=31.6u l=31.6u m=1
+xdlp sump dlp cap_cmim w=31.6u l=31.6u m=1
+xdhn sumn dhn cap_cmim w=31.6u l=31.6u m=1
+xdln sumn dln cap_cmim w=31.6u l=31.6u m=1
+xd1 vcm phi1 dhp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd1b vcm phi1b dhp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd2 vcm phi1 dlp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd2b vcm phi1b dlp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd3 vcm phi1 dhn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd3b vcm phi1b dhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd4 vcm phi1 dln 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd4b vcm phi1b dln vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd5 vrefp phi2 dhp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd5b vrefp phi2b dhp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd6 vrefn phi2 dlp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd6b vrefn phi2b dlp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd7 vrefp phi2 dhn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd7b vrefp phi2b dhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xd8 vrefn phi2 dln 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xd8b vrefn phi2b dln vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
+* top plates and summing-node wiring, estimate
+cwsp sump 0 300f
+cwsn sumn 0 300f
+
+* flash17 inputs, 16 StrongARM gates a side; estimate until flash17 exists
+cflp resp 0 60f
+cfln resn 0 60f
+xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
+
+* Start with the outputs at vcm, so the operating point leaves the CMFB sense
+* capacitors with their refreshed charge instead of an arbitrary one.
+.ic v(resp)={vcm} v(resn)={vcm}
+
+.tran 0.5n 18505n
+.save v(resp) v(resn)
+
+.control
+run
+let out = v(resp) - v(resn)
+let xin = vector(31)
+let res = vector(31)
+* residue where phi2e falls, 0.5 ns after clk rises; the sentinel shows a failed measure
+let failed = 0
+let k = 0
+while k < 31
+  let xin[k] = (k - 15)*0.0075
+  let at = (k + 7)*500e-9 + 0.5e-9
+  let r = 1e3
+  meas tran r find out at=$&at
+  if r > 100
+    let failed = failed + 1
+  else
+    let res[k] = r
+  end
+  let k = k + 1
+end
+if failed = 0
+  set numdgt = 10
+  setplot new
+  let residue = tran1.res
+  let x = tran1.xin
+  setscale x
+  wrdata ra_linearity.txt residue
+else
+  echo ra_linearity: $&failed residue readings failed
+end
+.endc
+.end

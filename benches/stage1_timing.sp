@@ -1,0 +1,13 @@
+stage1_timing: two whole-circuit cycles of the full-scale sine, for the run time
+.include lib/stage1_cells.inc
+.param tclk=500n tfirst=20n tedge=1n
+.param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
+.include lib/stage1_sources.inc
+vcal cal_src 0 0
+vt1 t1_src 0 0
+vt2 t2_src 0 0
+vt3 t3_src 0 0
+.save v(resp) v(resn)
+.tran 5n 1020n
+.meas tran residue_mv find par('1000*(v(resp)-v(resn))') at=1010n
+.end

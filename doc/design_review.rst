@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of the stage was reviewed before design work started, by working concrete
+cases through it by hand: headroom, range, stability and start-up at the worst corner
+with real loads, the logic's sequences, and the simulation time of the longest run.
+No circuit was simulated in the review. The plan was fixed before any circuit was
+drawn, and every finding below carries the test or run that covers it. Findings whose
+part is not built yet stand in ``signoff/pending`` until that part exists.
+
+A second reading of the plan later added finding S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phases were placed before the clock edge that makes them. Built causally,
+       phi2e falls just after clk rises while the logic changes t1..t3 on that same
+       edge, so a sequence unit moving 1 ns before the residue is taken adds about 6%
+       of the next step and alpha1 reads 6% low.
+     - serious
+     - Every phase is a delay after the clk edge that precedes it (``clockgen``), and
+       cal, t1..t3 and the forced code sit in latches transparent only in phi1
+       (``dac_decode``).
+     - ``make race``: stage1 in calibration with t toggling every cycle and its
+       edges at clk rise + 0, 1 and 3 ns. The residue at phi2e must hold within
+       1 mV of its cycle's level and d2 must be right.
+   * - R2
+     - The agreement row compared residues taken on different flash codes and
+       sampling instants, so a single different flash9 decision moved one residue by
+       delta (3.6% of full scale against a 0.1% row).
+     - serious
+     - The agreement bench drives the model with the transistor run's own d1 and t
+       codes and phi1e instants, with offsets and noise off.
+     - Not built yet (the model and the agreement bench are pending).
+   * - R3
+     - Calibration visits only abs(x) = delta/4 and 3 delta/4, so the estimator
+       returns the cubic through those points, not the least-squares fit over
+       +-0.75 delta. A fifth-order departure at the row's 0.6 mV costs 0.48 LSB of
+       calibration error.
+     - serious
+     - Design targets of 35 uV departure at the trim condition and 0.1 mV at every
+       corner. ``ra_linearity`` prints the fifth-order term and the predicted
+       calibration bias 20.5 (a5/a1) s^5.
+     - ``ra_linearity`` at every corner in CI. The model unit test with a pure
+       fifth-order residue is pending with the model.
+   * - R4
+     - The amplifier benches left out stage 2's sampling load, which nearly doubles
+       the load and takes the phase margin from about 65 to about 50 degrees.
+     - serious
+     - A stage-2 stand-in (0.75 pF cap_cmim a side behind a switch closed in phi2,
+       reset in phi1) loads resp/resn in every bench that drives them.
+     - ``ra_loop`` pm_deg at tt and slow with and without the stand-in, recorded in
+       the datasheet.
+   * - R5
+     - With a differential-difference input one device of each pair is nearly off
+       at the outermost thresholds, so those comparators have about 1.4 times the
+       offset of the centre ones, and a row measured at the centre could pass while
+       the outer ones miss it.
+     - serious
+     - ``cmp_offset`` measures the outermost flash9 comparator (taps 2 and 30) and
+       prints the centre one beside it. Input devices are at least 2 um2.
+     - ``cmp_offset`` with 30 mismatch samples in CI; the ordering against the
+       outermost flash17 comparator recorded once in the datasheet.
+   * - R6
+     - Over a finite window the sequence cross-moment P = sum(t1 t2 + t1 t3 + t2 t3)
+       is not zero, and a plain correlation leaks the linear term into alpha3 by up
+       to 0.13 LSB.
+     - serious
+     - The estimator solves the two normal equations with the window's own moments,
+       or the generator emits all 8 patterns once per aligned block of 8.
+     - Not built yet (the logic is pending). Its bench must feed a noise-free
+       r = -a1 s S for 2^18 samples and get alpha3 = 0 within one trim-word LSB.
+   * - R7
+     - 24 whole-circuit cycles a corner would take 17 to 26 minutes, near the
+       sign-off time-out, and the model bench repeated the whole circuit.
+     - serious
+     - stage1 runs 12 normal and 4 calibration cycles, the agreement run is a bench
+       of its own, and each bench's time was measured and set as its ``minutes``.
+     - Two whole-circuit cycles timed at slow_cold (``make timing``), and the time
+       of every bench printed in the CI log after ``signoff run``.
+   * - R8
+     - An undecided flash9 comparator left the DAC unit at vcm while d1 has only two
+       states, so the recombination was off by delta/2.
+     - serious
+     - A commit latch in ``dac_decode`` closes at phi2 rise and drives the DAC and d1
+       alike, so a late decision only moves the residue inside the redundancy.
+     - ``cmp_decision`` at slow_cold for 1 mV, 10 uV and 1 uV of overdrive, and
+       stage1 at slow_cold with a DC input at a flash9 threshold
+       (``make metastable``), recorded in the datasheet.
+   * - R9
+     - With a constant-gm bias the gain falls as 1/T^2 or faster, so a 60 dB DC gain
+       at 105 C gives 0.36 to 0.48% of closed-loop gain drift after trim.
+     - minor
+     - DC gain of at least 66 dB at slow and a drift target of 0.2%.
+     - ``ra_loop`` prints the DC loop gain at every corner. The drift of alpha1 and
+       alpha3 from the trim condition is pending with the model.
+   * - R10
+     - With Cs = 2 pF the kT/C noise alone is 112 to 133 uV at 105 C, while 60 dB
+       leaves 169 uV for everything but quantisation.
+     - minor
+     - Cs = 3 pF and 70 uV of amplifier noise, giving 165 uV in all.
+     - The model's sndr_db against the stretch row at every corner (pending with
+       the model).
+   * - S1
+     - Production test calibrates and freezes alpha1 and alpha3 in registers. After
+       a power cycle in the field, reset clears them and nothing can load them back,
+       so the correction divides by a reset value. Every row could still pass,
+       because the benches calibrate and convert in one powered session.
+     - serious
+     - alpha1 and alpha3 become inputs of the correction with a defined format, and
+       the estimator's words become outputs that the microcontroller stores.
+     - Not built yet (the logic is pending). Its bench must calibrate, reset, apply
+       the saved words and convert without the estimator.
