@@ -10,7 +10,7 @@ CELL_SOURCES := $(wildcard cells/*.cir)
 CELLS := $(notdir $(CELL_SOURCES:.cir=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup schematics netlists stage1 test pytest signoff pending crossings clean
+.PHONY: all setup schematics netlists stage1 test pytest signoff pending times records race timing metastable decision clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -58,8 +58,34 @@ pending:
 
 test: setup netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory times pending; exit $$status
+
+# run time of every bench and corner of the last signoff run
+times:
+	@echo "Bench run times (s):"
+	@find build/signoff/viepipe/spec -name run.log | sort | while read log; do \
+	    seconds=$$(grep -h 'Total elapsed' $$log | awk '{print $$NF}'); \
+	    printf '  %-50s %s\n' "$${log#build/signoff/viepipe/spec/}" "$${seconds:-did not finish}"; done
+
+# runs recorded once outside CI, for the design review and the datasheet
+RECORDS := benches/records.toml
+
+race: setup netlists
+	signoff sim $(RECORDS) stage1_race --corner tt --at tedge=0,1e-9,3e-9 -j 3
+
+timing: setup netlists
+	time signoff sim $(RECORDS) stage1_timing --corner slow_cold
+
+metastable: setup netlists
+	signoff sim $(RECORDS) stage1_metastable --corner slow_cold
+
+decision: setup netlists
+	signoff sim $(RECORDS) cmp_decision --corner slow_cold
+
+records: race timing metastable decision
+	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
+	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
 
 clean:
 	rm -rf build

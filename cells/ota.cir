@@ -12,10 +12,10 @@ XM5 xn vpc dn vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 ; as XM4
 * cascode loads
 XM6 xn vbnc sn vss sg13_lv_nmos w=18u l=1u ng=2 m=1 ; L = 1u for output resistance
 XM7 xp vbnc sp vss sg13_lv_nmos w=18u l=1u ng=2 m=1 ; as XM6
-XM8 sn vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 m=1 ; five sevenths of the load, fixed, unit fingers
-XM9 sp vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 m=1 ; as XM8
-XM10 sn cmn vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1 ; common-mode control, two sevenths
-XM11 sp cmn vss vss sg13_lv_nmos w=4u l=1u ng=2 m=1 ; as XM10
+XM8 sn vbn vss vss sg13_lv_nmos w=2.6u l=1u ng=1 m=1 ; fixed part of the load, sized so that the output common-mode error is centred over the corners
+XM9 sp vbn vss vss sg13_lv_nmos w=2.6u l=1u ng=1 m=1 ; as XM8
+XM10 sn cmn vss vss sg13_lv_nmos w=12u l=1u ng=6 m=1 ; common-mode control, six sevenths, for a small common-mode error
+XM11 sp cmn vss vss sg13_lv_nmos w=12u l=1u ng=6 m=1 ; as XM10
 * output stage
 XM12 outp xp vss vss sg13_lv_nmos w=7u l=1u ng=2 m=1 ; Vgs sets the first-stage output level
 XM13 outn xn vss vss sg13_lv_nmos w=7u l=1u ng=2 m=1 ; as XM12

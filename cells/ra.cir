@@ -13,7 +13,7 @@ XCsp resp cmc cap_cmim w=8u l=8u m=1 ; 97 fF
 XCsn resn cmc cap_cmim w=8u l=8u m=1 ; as XCsp
 XCrp rp1 rp2 cap_cmim w=8u l=8u m=1 ; equal to the sense capacitor, so an error halves each cycle
 XCrn rn1 rn2 cap_cmim w=8u l=8u m=1 ; as XCrp
-XCcm cmc vss cap_cmim w=10u l=10u m=1 ; divides the sensed level, slowing the common-mode loop
+XCcm cmc vss cap_cmim w=32u l=32u m=1 ; divides the sensed level, slowing the common-mode loop
 * summing-node reset
 XMRP sump phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; about 0.5 kOhm, 3.5 ns on the summing node
 XMRN sumn phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as XMRP

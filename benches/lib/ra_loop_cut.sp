@@ -10,7 +10,7 @@ XCsp resp cmc cap_cmim w=8u l=8u m=1
 XCsn resn cmc cap_cmim w=8u l=8u m=1
 XCrp rp1 rp2 cap_cmim w=8u l=8u m=1
 XCrn rn1 rn2 cap_cmim w=8u l=8u m=1
-XCcm cmc vss cap_cmim w=10u l=10u m=1
+XCcm cmc vss cap_cmim w=32u l=32u m=1
 XMRP sump phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMRN sumn phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMEN resp phi1 resn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1

@@ -15,8 +15,9 @@ vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
 cvcm vcm 0 100n
 
-* 2 MHz clock, first rise at tfirst
-vclk clk_src 0 pulse(0 {vdd} {tfirst} 200p 200p {tclk/2-200p} {tclk})
+* 2 MHz clock, rising at tfirst + k tclk. It starts high, so that the operating point is taken in phi1 with
+* the summing nodes held by their reset switches rather than floating.
+vclk clk_src 0 pulse({vdd} 0 {tfirst+tclk/2} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
 
 * input, differential, through 50 Ohm a side
@@ -43,3 +44,14 @@ rcal cal_src cal 100
 rt1 t1_src t1 100
 rt2 t2_src t2 100
 rt3 t3_src t3 100
+
+* A comparator's tail in reset and the CMFB sense node have no DC path, so the operating point fails at
+* slow_cold without one. 1 TOhm from every node gives it; it carries 1 pA at 1 V, which moves a held
+* summing node by 35 nV over one amplification phase.
+.option rshunt=1e12
+
+* The sense node of the switched-capacitor CMFB has no DC path either, so the operating point leaves
+* the output common mode at a rail, and the refresh then takes tens of cycles to bring it back. At
+* t = 0 only, this source ties the sense node to the level that the refresh settles it to
+* (sense - output common mode = vbp - vcm); it carries no current for the whole transient.
+bcmfb xdut.xamp.cmc 0 i = (time > 0) ? 0 : 1m*(v(xdut.xamp.cmc) - v(xdut.xamp.vbp) - 0.5*(v(resp) + v(resn)) + v(vcm))
