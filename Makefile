@@ -61,12 +61,12 @@ test: setup netlists
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory times pending; exit $$status
 
-# run time of every bench and corner of the last signoff run
+# run time of every bench and corner of the last signoff run, from its deck's and its log's times
 times:
 	@echo "Bench run times (s):"
 	@find build/signoff/viepipe/spec -name run.log | sort | while read log; do \
-	    seconds=$$(grep -h 'Total elapsed' $$log | awk '{print $$NF}'); \
-	    printf '  %-50s %s\n' "$${log#build/signoff/viepipe/spec/}" "$${seconds:-did not finish}"; done
+	    folder=$$(dirname $$log); \
+	    printf '  %-40s %s\n' "$${folder#build/signoff/viepipe/spec/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
 
 # runs recorded once outside CI, for the design review and the datasheet
 RECORDS := benches/records.toml

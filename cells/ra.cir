@@ -17,6 +17,7 @@ XCcm cmc vss cap_cmim w=32u l=32u m=1 ; divides the sensed level, slowing the co
 * summing-node reset
 XMRP sump phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; about 0.5 kOhm, 3.5 ns on the summing node
 XMRN sumn phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; as XMRP
+XMRD sump phi1e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1 ; carries the differential tracking current of Cs: its resistance times Cs/2 is a sampling delay, 0.3 ns at slow
 * output equalizer, clears Cf
 XMEN resp phi1 resn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; wide: at mid-rail both devices are weak at slow_cold, and a residue left here carries into the next cycle
 XMEP resp phi1b resn vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ; twice XMEN

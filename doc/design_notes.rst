@@ -122,6 +122,16 @@ Flash17 kicked the residue it was deciding
    same kick. The residue now drops by about 20 mV. The offset row was run again with
    the resistors (sigma 6.9 mV).
 
+Sampling delay through the summing-node reset
+   During tracking the current of Cs flows through the phi1e switches that hold the
+   summing nodes, and the differential part went through both 4 um switches and the
+   input common-mode node. The top plate therefore moved by that current times about
+   2 kOhm, which acts as a sampling delay of several nanoseconds. Near the zero
+   crossings of the near-Nyquist sine it put the residue 10 mV (tt) to 45 mV (slow)
+   off, input-referred, and the whole-stage error reached 1.03 LSB6 at tt and 2.4 at
+   slow with the calibration cycles exact. A 24 um phi1e switch now joins sump and
+   sumn directly and carries the differential current.
+
 Whole stage did not find its operating point at slow_cold
    The comparator tails in reset have no DC path, and neither has the sense node of
    the CMFB, so gmin and source stepping failed with NaN at slow_cold. Where the

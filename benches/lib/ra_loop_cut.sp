@@ -13,6 +13,7 @@ XCrn rn1 rn2 cap_cmim w=8u l=8u m=1
 XCcm cmc vss cap_cmim w=32u l=32u m=1
 XMRP sump phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMRN sumn phi1e vicm vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMRD sump phi1e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 XMEN resp phi1 resn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMEP resp phi1b resn vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 CW1 sump vss 20f

@@ -10,7 +10,31 @@ viepipe is the first stage of a 10-bit, 2 MS/s pipelined ADC for a microcontroll
                      └──> d1[7:0]       clk ──> clockgen ──> phi1, phi1e, phi2, phi2e, c9, c17
 ```
 
-RESULTS
+Every analog block is a first cut on transistors: xschem schematics of the kit's devices with estimated wire loads, simulated in ngspice at the four locked corners. Nothing is drawn yet, and the behavioural model, the calibration logic and the trim procedure are not built. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
+
+## Results
+
+Every figure below comes from the schematic. "CI" means `signoff run signoff/viepipe.toml`, which runs each bench at every corner; the whole-stage figures come from `signoff sim signoff/viepipe.toml stage1 --corner tt,slow,slow_cold,fast`.
+
+| specification row | limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | 0.53 | | | |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | 0.53 | 1.07 (missed) | 0.77 | FAST_CONV |
+| whole-stage power, supply and references | <= 0.8 mW (stretch 0.5) | 0.230 | 0.228 | 0.129 | FAST_POWER |
+
+| specification row | limit | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| residue amplifier phase margin, differential | >= 60 deg | 78.8 | 79.3 | 83.0 | 79.0 |
+| residue amplifier phase margin, common mode | >= 60 deg | 67.3 | 69.0 | 65.5 | 67.0 |
+| bias start-up, 1 us / 1 ms supply ramp | <= 10 us | 0.14 / 0 | 0.77 / 0 | 0.27 / 0 | 0.12 / 0 |
+| bias current after start-up | >= 1 uA | 4.73 | 5.65 | 2.67 | 4.09 |
+| departure from gain + cubic fit, input-referred | <= 0.6 mV | 0.001 | 0.012 | 0.119 | 0.003 |
+| flash comparator offset sigma, outermost flash9, 30 samples | <= 10 mV | 6.9 | | | |
+| SNDR after trim, model | >= 58 dB | not built | | | |
+| calibration error at the residue edge, model and logic | <= 0.1 LSB | not built | | | |
+| model against transistors | <= 0.1 % | not built | | | |
+
+The noise of the residue amplifier, estimated from `.noise` at slow on the first cut of `ra` (before its common-mode control was strengthened, and not a committed bench), was about 140 uV rms input-referred against a plan budget of 70 uV. It is listed as open in `signoff/pending`, because it bears on the SNDR rows of the model.
 
 ## Using it
 
