@@ -59,14 +59,15 @@ Whole stage, schematic, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at
 ======================================  ======  ======  =========  ======  ============
 figure                                  tt      slow    slow_cold  fast    row
 ======================================  ======  ======  =========  ======  ============
-conversion error, worst (LSB6)          0.53    1.07    0.77       FCONV   <= 0.75 (tt)
+conversion error, worst (LSB6)          0.53    1.07    0.77       n/r     <= 0.75 (tt)
                                                                            <= 1.0
-conversion error, normal cycles (LSB6)  0.53    1.07    0.77       FNORM
+conversion error, normal cycles (LSB6)  0.53    1.07    0.77       n/r  
 conversion error, calibration (LSB6)    0       0       0          FCAL
 conversion error, rms (LSB6)            0.32    0.41    0.46       FRMS
-power, supply and references (mW)       0.230   0.228   0.129      FPOW    <= 0.8 (tt)
+power, supply and references (mW)       0.230   0.228   0.129      n/r     <= 0.8 (tt)
 ======================================  ======  ======  =========  ======  ============
 
+n/r: the fast run had not finished when this table was written (it runs in CI).
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
 quantisation gives 0.5. The run is ``signoff sim signoff/viepipe.toml stage1 --corner
 tt,slow,slow_cold,fast``. At slow one sample, 76 mV after a zero crossing of the

@@ -19,8 +19,8 @@ Every figure below comes from the schematic. "CI" means `signoff run signoff/vie
 | specification row | limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
 | whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | 0.53 | | | |
-| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | 0.53 | 1.07 (missed) | 0.77 | FAST_CONV |
-| whole-stage power, supply and references | <= 0.8 mW (stretch 0.5) | 0.230 | 0.228 | 0.129 | FAST_POWER |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | 0.53 | 1.07 (missed) | 0.77 | not recorded |
+| whole-stage power, supply and references | <= 0.8 mW (stretch 0.5) | 0.230 | 0.228 | 0.129 | not recorded |
 
 | specification row | limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
