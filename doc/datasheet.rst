@@ -62,8 +62,8 @@ figure                                  tt      slow    slow_cold  fast    row
 conversion error, worst (LSB6)          0.53    1.07    0.77       n/r     <= 0.75 (tt)
                                                                            <= 1.0
 conversion error, normal cycles (LSB6)  0.53    1.07    0.77       n/r  
-conversion error, calibration (LSB6)    0       0       0          FCAL
-conversion error, rms (LSB6)            0.32    0.41    0.46       FRMS
+conversion error, calibration (LSB6)    0       0       0          n/r
+conversion error, rms (LSB6)            0.32    0.41    0.46       n/r
 power, supply and references (mW)       0.230   0.228   0.129      n/r     <= 0.8 (tt)
 ======================================  ======  ======  =========  ======  ============
 
