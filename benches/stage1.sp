@@ -2,30 +2,33 @@ stage1: whole stage on transistors, 12 normal cycles of a -1 dBFS near-Nyquist s
 .include lib/stage1_cells.inc
 
 * 5 cycles of the input in 12 samples; 0.5348 V is -1 dBFS of 0.6 V peak
-.param tclk=500n tfirst=20n tedge=1n
+.param tclk=500n tstart=500n tfirst={tstart+20n} tedge=1n
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
 .include lib/stage1_sources.inc
 
 * one warm-up cycle, samples 1 to 12 normal, 13 to 16 calibration with S = -3, -1, +1, +3
-vcal cal_src 0 pwl(0 0 {6520n+tedge} 0 {6520.2n+tedge} {vdd})
-vt1 t1_src 0 pwl(0 0 {7520n+tedge} 0 {7520.2n+tedge} {vdd})
-vt2 t2_src 0 pwl(0 0 {7020n+tedge} 0 {7020.2n+tedge} {vdd} {7520n+tedge} {vdd} {7520.2n+tedge} 0
-+ {8020n+tedge} 0 {8020.2n+tedge} {vdd})
-vt3 t3_src 0 pwl(0 0 {7520n+tedge} 0 {7520.2n+tedge} {vdd})
+vcal cal_src 0 pwl(0 0 {tfirst+13*tclk+tedge} 0 {tfirst+13*tclk+tedge+0.2n} {vdd})
+vt1 t1_src 0 pwl(0 0 {tfirst+15*tclk+tedge} 0 {tfirst+15*tclk+tedge+0.2n} {vdd})
+vt2 t2_src 0 pwl(0 0 {tfirst+14*tclk+tedge} 0 {tfirst+14*tclk+tedge+0.2n} {vdd}
++ {tfirst+15*tclk+tedge} {vdd} {tfirst+15*tclk+tedge+0.2n} 0
++ {tfirst+16*tclk+tedge} 0 {tfirst+16*tclk+tedge+0.2n} {vdd})
+vt3 t3_src 0 pwl(0 0 {tfirst+15*tclk+tedge} 0 {tfirst+15*tclk+tedge+0.2n} {vdd})
 
-.save v(vinp_src) v(vinn_src) v(xdut.phi1e) v(cal) v(t1) v(t2) v(t3)
+.save v(vinp_src) v(vinn_src) v(xdut.phi1e) v(xdut.phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 + v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 + v(vdd_src) v(vrefp_src) v(vrefn_src) v(vcm_src) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-.tran 5n 8640n
+.param tstop={tfirst+17.24*tclk} power_from={tfirst+tclk} power_to={tfirst+13*tclk}
+.csparam power_from={power_from} power_to={power_to}
+.tran 5n {tstop}
 
 .control
 run
 
 * power over the 12 normal cycles, supply and references
 let power = -(v(vdd_src)*i(vvdd) + v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm))
-meas tran power_w avg power from=520n to=6520n
+meas tran power_w avg power from=$&power_from to=$&power_to
 let power_mw = power_w*1e3
 print power_mw
 
@@ -33,6 +36,6 @@ print power_mw
 let vin = v(vinp_src) - v(vinn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata stage1.dat vin v(xdut.phi1e) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
+wrdata stage1.dat vin v(xdut.phi1e) v(xdut.phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 .endc
 .end

@@ -1,5 +1,6 @@
 * Bench around stage1: supply, references, clock, input, control bits and the stage-2 stand-in.
-* The deck that includes this sets the clock, the input (sine of ampl and fin plus vdc) and the control bits.
+* The deck that includes this sets the start, the clock, the input (sine of ampl and fin plus vdc) and the
+* control bits.
 
 * supply and references through real source impedances
 vvdd vdd_src 0 {vdd}
@@ -15,14 +16,14 @@ vvcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 10
 cvcm vcm 0 100n
 
-* 2 MHz clock, rising at tfirst + k tclk. It starts high, so that the operating point is taken in phi1 with
-* the summing nodes held by their reset switches rather than floating.
+* 2 MHz clock, rising at tfirst + k tclk. It starts high and stays high through the start, so that the
+* operating point is taken in phi1 with the summing nodes held by their reset switches.
 vclk clk_src 0 pulse({vdd} 0 {tfirst+tclk/2} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
 
-* input, differential, through 50 Ohm a side
-vinp vinp_src 0 sin({vcm+vdc/2} {ampl/2} {fin} 0 0 {phase})
-vinn vinn_src 0 sin({vcm-vdc/2} {-ampl/2} {fin} 0 0 {phase})
+* input, differential, through 50 Ohm a side; its phase counts from 20 ns before the first clk rise
+vinp vinp_src 0 sin({vcm+vdc/2} {ampl/2} {fin} 0 0 {phase-360*fin*(tfirst-20n)})
+vinn vinn_src 0 sin({vcm-vdc/2} {-ampl/2} {fin} 0 0 {phase-360*fin*(tfirst-20n)})
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
@@ -45,13 +46,27 @@ rt1 t1_src t1 100
 rt2 t2_src t2 100
 rt3 t3_src t3 100
 
-* A comparator's tail in reset and the CMFB sense node have no DC path, so the operating point fails at
-* slow_cold without one. 1 TOhm from every node gives it; it carries 1 pA at 1 V, which moves a held
-* summing node by 35 nV over one amplification phase.
+* A comparator's tail in reset has no DC path, so the operating point fails at slow_cold without one.
+* 1 TOhm from every node gives it; it carries 1 pA at 1 V, which moves a held summing node by 35 nV over
+* one amplification phase.
 .option rshunt=1e12
 
-* The sense node of the switched-capacitor CMFB has no DC path either, so the operating point leaves
-* the output common mode at a rail, and the refresh then takes tens of cycles to bring it back. At
-* t = 0 only, this source ties the sense node to the level that the refresh settles it to
-* (sense - output common mode = vbp - vcm); it carries no current for the whole transient.
-bcmfb xdut.xamp.cmc 0 i = (time > 0) ? 0 : 1m*(v(xdut.xamp.cmc) - v(xdut.xamp.vbp) - 0.5*(v(resp) + v(resn)) + v(vcm))
+* Each comparator's output SR latch starts reset (outp low), so the operating point has one solution.
+.ic v(xdut.b1)=0 v(xdut.b2)=0 v(xdut.b3)=0 v(xdut.b4)=0 v(xdut.b5)=0 v(xdut.b6)=0 v(xdut.b7)=0 v(xdut.b8)=0
+.ic v(xdut.xflash9.b1b)={vdd} v(xdut.xflash9.b2b)={vdd} v(xdut.xflash9.b3b)={vdd} v(xdut.xflash9.b4b)={vdd}
+.ic v(xdut.xflash9.b5b)={vdd} v(xdut.xflash9.b6b)={vdd} v(xdut.xflash9.b7b)={vdd} v(xdut.xflash9.b8b)={vdd}
+.ic v(d2_0)=0 v(d2_1)=0 v(d2_2)=0 v(d2_3)=0 v(d2_4)=0 v(d2_5)=0 v(d2_6)=0 v(d2_7)=0
+.ic v(d2_8)=0 v(d2_9)=0 v(d2_10)=0 v(d2_11)=0 v(d2_12)=0 v(d2_13)=0 v(d2_14)=0 v(d2_15)=0
+.ic v(xdut.xflash17.e1b)={vdd} v(xdut.xflash17.e2b)={vdd} v(xdut.xflash17.e3b)={vdd} v(xdut.xflash17.e4b)={vdd}
+.ic v(xdut.xflash17.e5b)={vdd} v(xdut.xflash17.e6b)={vdd} v(xdut.xflash17.e7b)={vdd} v(xdut.xflash17.e8b)={vdd}
+.ic v(xdut.xflash17.e9b)={vdd} v(xdut.xflash17.e10b)={vdd} v(xdut.xflash17.e11b)={vdd} v(xdut.xflash17.e12b)={vdd}
+.ic v(xdut.xflash17.e13b)={vdd} v(xdut.xflash17.e14b)={vdd} v(xdut.xflash17.e15b)={vdd} v(xdut.xflash17.e16b)={vdd}
+
+* The CMFB sense node holds its level as charge and has no DC path, so no operating point can set the
+* output common mode: the operating point leaves it at a rail, and the refresh alone would take tens of
+* cycles to bring it back. The bench therefore starts with tstart of phi1, during which this source pulls
+* the sense node toward the level that an ideal refresh settles it to (sense - output common mode =
+* vbp - vcm) within a few hundred ns. At tstart it lets go, and the clock starts 20 ns later.
+* It is zero in the operating point, so the operating point converges at every corner.
+bstart xdut.xamp.cmc 0 i = (time > 1n && time < {tstart}) ?
++ 2u*(v(xdut.xamp.cmc) - v(xdut.xamp.vbp) - 0.5*(v(resp) + v(resn)) + v(vcm)) : 0
