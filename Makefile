@@ -6,11 +6,11 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/viepipe.toml
 
-CELL_SOURCES := $(wildcard cells/*.cir)
-CELLS := $(notdir $(CELL_SOURCES:.cir=))
+SCHEMATICS := $(wildcard xschem/*.sch)
+CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup schematics netlists stage1 test pytest signoff pending times records race timing metastable decision clean
+.PHONY: all setup netlists stage1 test pytest signoff pending times records race timing metastable decision clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -23,19 +23,11 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p $(HOME)/.xschem
 
-# schematics from the cell sources (committed)
-schematics:
-	$(PYTHON) tools/sch_from_cir.py xschem $(CELL_SOURCES)
-
-# schematics laid out again in build/, compared with the committed ones by signoff's rebuilt check
-build/sch/.stamp: $(CELL_SOURCES) tools/sch_from_cir.py
-	$(PYTHON) tools/sch_from_cir.py build/sch $(CELL_SOURCES)
-	touch $@
-
 # xschem netlists of every cell
-netlists: $(NETLISTS) build/sch/.stamp
+netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# A netlist holds the subcells it instantiates, so it depends on every schematic.
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<

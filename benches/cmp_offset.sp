@@ -50,14 +50,14 @@ cinn inn 0 3p
 xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
 xflash vdd 0 inp inn clk tap2 tap6 tap10 tap14 tap18 tap22 tap26 tap30 b1 b2 b3 b4 b5 b6 b7 b8 flash9
-xl1 vdd 0 b1 l1 logic_inv
-xl2 vdd 0 b2 l2 logic_inv
-xl3 vdd 0 b3 l3 logic_inv
-xl4 vdd 0 b4 l4 logic_inv
-xl5 vdd 0 b5 l5 logic_inv
-xl6 vdd 0 b6 l6 logic_inv
-xl7 vdd 0 b7 l7 logic_inv
-xl8 vdd 0 b8 l8 logic_inv
+xl1 vdd 0 b1 l1 inv_2
+xl2 vdd 0 b2 l2 inv_2
+xl3 vdd 0 b3 l3 inv_2
+xl4 vdd 0 b4 l4 inv_2
+xl5 vdd 0 b5 l5 inv_2
+xl6 vdd 0 b6 l6 inv_2
+xl7 vdd 0 b7 l7 inv_2
+xl8 vdd 0 b8 l8 inv_2
 
 .save v(xo) v(xc) v(b1) v(b4)
 .tran 5n {tend}

@@ -51,22 +51,22 @@ xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 t
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
 xflash vdd 0 inp inn clk tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
-xl1 vdd 0 e1 l1 logic_inv
-xl2 vdd 0 e2 l2 logic_inv
-xl3 vdd 0 e3 l3 logic_inv
-xl4 vdd 0 e4 l4 logic_inv
-xl5 vdd 0 e5 l5 logic_inv
-xl6 vdd 0 e6 l6 logic_inv
-xl7 vdd 0 e7 l7 logic_inv
-xl8 vdd 0 e8 l8 logic_inv
-xl9 vdd 0 e9 l9 logic_inv
-xl10 vdd 0 e10 l10 logic_inv
-xl11 vdd 0 e11 l11 logic_inv
-xl12 vdd 0 e12 l12 logic_inv
-xl13 vdd 0 e13 l13 logic_inv
-xl14 vdd 0 e14 l14 logic_inv
-xl15 vdd 0 e15 l15 logic_inv
-xl16 vdd 0 e16 l16 logic_inv
+xl1 vdd 0 e1 l1 inv_2
+xl2 vdd 0 e2 l2 inv_2
+xl3 vdd 0 e3 l3 inv_2
+xl4 vdd 0 e4 l4 inv_2
+xl5 vdd 0 e5 l5 inv_2
+xl6 vdd 0 e6 l6 inv_2
+xl7 vdd 0 e7 l7 inv_2
+xl8 vdd 0 e8 l8 inv_2
+xl9 vdd 0 e9 l9 inv_2
+xl10 vdd 0 e10 l10 inv_2
+xl11 vdd 0 e11 l11 inv_2
+xl12 vdd 0 e12 l12 inv_2
+xl13 vdd 0 e13 l13 inv_2
+xl14 vdd 0 e14 l14 inv_2
+xl15 vdd 0 e15 l15 inv_2
+xl16 vdd 0 e16 l16 inv_2
 
 .save v(xo) v(xc) v(e1) v(e8)
 .tran 5n {tend}

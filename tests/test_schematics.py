@@ -1,4 +1,4 @@
-"""Every cell's xschem netlist holds exactly the devices of its source in cells/."""
+"""Every leaf cell's xschem netlist is a whole subcircuit with the ports of its symbol."""
 
 import re
 from pathlib import Path
@@ -6,48 +6,32 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = sorted((ROOT / "cells").glob("*.cir"))
+SCHEMATICS = sorted((ROOT / "xschem").glob("*.sch"))
 
 
-def devices(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, inside = {}, False
-    for line in lines:
-        words = re.sub(r"\s*;.*", "", line).split()
-        if not words or words[0].startswith("*"):
-            if words[:1] == ["**.subckt"]:
-                inside = True
-            if words[:1] == ["**.ends"] and inside:
-                break
-            continue
-        if words[0].lower() == ".subckt":
-            inside = True
-            continue
-        if words[0].lower() == ".ends":
-            if inside:
-                break
-            continue
-        if inside and words[0][0] in "XxCc":
-            positional = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            found[words[0].upper()] = (positional, params)
-    return found
+def symbol_ports(path):
+    return re.findall(r"^B 5 [^{]*\{[^}]*\bname=([^\s}]+)", path.read_text(), re.MULTILINE)
 
 
-@pytest.mark.parametrize("source", SOURCES, ids=[path.stem for path in SOURCES])
-def test_netlist_matches_source(source):
-    netlist = ROOT / "build/xschem" / f"{source.stem}.spice"
+def test_cells_found():
+    assert SCHEMATICS, "no schematics under xschem/"
+
+
+@pytest.mark.parametrize("schematic", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
+def test_netlist(schematic):
+    cell = schematic.stem
+    symbol = schematic.with_suffix(".sym")
+    netlist = ROOT / "build/xschem" / f"{cell}.spice"
+    assert symbol.is_file(), f"{symbol} is missing"
     assert netlist.is_file(), f"{netlist} is missing: run make netlists"
-    wanted = devices(source.read_text())
-    got = devices(netlist.read_text())
-    assert set(got) == set(wanted)
-    for name, (nodes, params) in wanted.items():
-        got_nodes, got_params = got[name]
-        assert got_nodes == nodes, name
-        for key, value in params.items():
-            assert got_params.get(key) == value, f"{name} {key}"
+    text = netlist.read_text()
+    assert "IS MISSING" not in text
+
+    # xschem comments out the top level's own .subckt and .ends lines, and their continuations
+    header = re.search(rf"^\**\.subckt\s+{cell}\b(.*(?:\n\**\+.*)*)", text, re.MULTILINE | re.IGNORECASE)
+    assert header, f"{netlist} holds no .subckt {cell}"
+    ports = re.sub(r"\n\**\+", " ", header.group(1)).split()
+    assert ports == symbol_ports(symbol)
+    assert re.search(r"^\**\.ends\b", text[header.end():], re.MULTILINE | re.IGNORECASE), "no .ends"
+    last = text.rstrip().splitlines()[-1].strip().lower()
+    assert last in (".end", ".ends"), f"{netlist} is cut off"

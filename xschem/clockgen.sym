@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -150 140 150 {}
+B 4 -140 -150 140 150 {fill=false}
 L 4 -160 -130 -140 -130 {}
 B 5 -162.5 -132.5 -157.5 -127.5 {name=vdd dir=inout}
 T {vdd} -135 -136 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -370 140 370 {}
+B 4 -140 -370 140 370 {fill=false}
 L 4 -160 -350 -140 -350 {}
 B 5 -162.5 -352.5 -157.5 -347.5 {name=vdd dir=inout}
 T {vdd} -135 -356 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -90 140 90 {}
+B 4 -140 -90 140 90 {fill=false}
 L 4 -160 -70 -140 -70 {}
 B 5 -162.5 -72.5 -157.5 -67.5 {name=vdd dir=inout}
 T {vdd} -135 -76 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -320 140 320 {}
+B 4 -140 -320 140 320 {fill=false}
 L 4 -160 -300 -140 -300 {}
 B 5 -162.5 -302.5 -157.5 -297.5 {name=vrefp dir=in}
 T {vrefp} -135 -306 0 0 0.15 0.15 {}

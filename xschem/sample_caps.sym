@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -100 140 100 {}
+B 4 -140 -100 140 100 {fill=false}
 L 4 -160 -80 -140 -80 {}
 B 5 -162.5 -82.5 -157.5 -77.5 {name=vdd dir=inout}
 T {vdd} -135 -86 0 0 0.15 0.15 {}

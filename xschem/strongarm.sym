@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -80 140 80 {}
+B 4 -140 -80 140 80 {fill=false}
 L 4 -160 -60 -140 -60 {}
 B 5 -162.5 -62.5 -157.5 -57.5 {name=vdd dir=inout}
 T {vdd} -135 -66 0 0 0.15 0.15 {}

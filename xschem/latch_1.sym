@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -60 140 60 {}
+B 4 -140 -60 140 60 {fill=false}
 L 4 -160 -40 -140 -40 {}
 B 5 -162.5 -42.5 -157.5 -37.5 {name=vdd dir=inout}
 T {vdd} -135 -46 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -50 140 50 {}
+B 4 -140 -50 140 50 {fill=false}
 L 4 -160 -30 -140 -30 {}
 B 5 -162.5 -32.5 -157.5 -27.5 {name=vdd dir=inout}
 T {vdd} -135 -36 0 0 0.15 0.15 {}

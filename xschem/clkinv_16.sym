@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -40 140 40 {}
+B 4 -140 -40 140 40 {fill=false}
 L 4 -160 -20 -140 -20 {}
 B 5 -162.5 -22.5 -157.5 -17.5 {name=vdd dir=inout}
 T {vdd} -135 -26 0 0 0.15 0.15 {}

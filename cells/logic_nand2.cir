@@ -1,8 +1,0 @@
-* two-input NAND
-.subckt logic_nand2 vdd vss a b y
-*.pininfo vdd:B vss:B a:I b:I y:O
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNA y a mid vss sg13_lv_nmos w=1u l=0.13u ; stacked pair at twice the inverter width
-XMNB mid b vss vss sg13_lv_nmos w=1u l=0.13u
-.ends
