@@ -7,18 +7,17 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -40 140 40 {fill=false}
-L 4 -160 -20 -140 -20 {}
-B 5 -162.5 -22.5 -157.5 -17.5 {name=vdd dir=inout}
-T {vdd} -135 -26 0 0 0.15 0.15 {}
-L 4 -160 0 -140 0 {}
-B 5 -162.5 -2.5 -157.5 2.5 {name=vss dir=inout}
-T {vss} -135 -6 0 0 0.15 0.15 {}
-L 4 -160 20 -140 20 {}
-B 5 -162.5 17.5 -157.5 22.5 {name=a dir=in}
-T {a} -135 14 0 0 0.15 0.15 {}
-L 4 160 -20 140 -20 {}
-B 5 157.5 -22.5 162.5 -17.5 {name=y dir=out}
-T {y} 135 -26 0 1 0.15 0.15 {}
-T {@symname} -135 -60 0 0 0.2 0.2 {}
-T {@name} -135 45 0 0 0.2 0.2 {}
+L 4 -40 0 -20 0 {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 20 0 {}
+L 4 -20 20 20 0 {}
+A 4 25 0 5 180 360 {}
+L 4 30 0 40 0 {}
+L 4 0 -30 0 -10 {}
+L 4 0 10 0 30 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=vdd dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=vss dir=inout}
+B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=y dir=out}
+T {@symname} 5 -42 0 0 0.2 0.2 {}
+T {@name} 5 22 0 0 0.2 0.2 {}

@@ -7,27 +7,25 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -60 140 60 {fill=false}
-L 4 -160 -40 -140 -40 {}
-B 5 -162.5 -42.5 -157.5 -37.5 {name=vdd dir=inout}
-T {vdd} -135 -46 0 0 0.15 0.15 {}
-L 4 -160 -20 -140 -20 {}
-B 5 -162.5 -22.5 -157.5 -17.5 {name=vss dir=inout}
-T {vss} -135 -26 0 0 0.15 0.15 {}
-L 4 -160 0 -140 0 {}
-B 5 -162.5 -2.5 -157.5 2.5 {name=d dir=in}
-T {d} -135 -6 0 0 0.15 0.15 {}
-L 4 -160 20 -140 20 {}
-B 5 -162.5 17.5 -157.5 22.5 {name=en dir=in}
-T {en} -135 14 0 0 0.15 0.15 {}
-L 4 -160 40 -140 40 {}
-B 5 -162.5 37.5 -157.5 42.5 {name=enb dir=in}
-T {enb} -135 34 0 0 0.15 0.15 {}
-L 4 160 -40 140 -40 {}
-B 5 157.5 -42.5 162.5 -37.5 {name=q dir=out}
-T {q} 135 -46 0 1 0.15 0.15 {}
-L 4 160 -20 140 -20 {}
-B 5 157.5 -22.5 162.5 -17.5 {name=qb dir=out}
-T {qb} 135 -26 0 1 0.15 0.15 {}
-T {@symname} -135 -80 0 0 0.2 0.2 {}
-T {@name} -135 65 0 0 0.2 0.2 {}
+B 4 -40 -40 40 40 {fill=false}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
+L 4 40 -20 60 -20 {}
+L 4 40 20 60 20 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=d dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=en dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=enb dir=in}
+B 5 57.5 -22.5 62.5 -17.5 {name=q dir=out}
+B 5 57.5 17.5 62.5 22.5 {name=qb dir=out}
+T {d} -35 -26 0 0 0.15 0.15 {}
+T {en} -35 -6 0 0 0.15 0.15 {}
+T {enb} -35 14 0 0 0.15 0.15 {}
+T {q} 35 -26 0 1 0.15 0.15 {}
+T {qb} 35 14 0 1 0.15 0.15 {}
+T {@symname} 5 -72 0 0 0.2 0.2 {}
+T {@name} 5 62 0 0 0.2 0.2 {}

@@ -7,21 +7,22 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -50 140 50 {fill=false}
-L 4 -160 -30 -140 -30 {}
-B 5 -162.5 -32.5 -157.5 -27.5 {name=vdd dir=inout}
-T {vdd} -135 -36 0 0 0.15 0.15 {}
-L 4 -160 -10 -140 -10 {}
-B 5 -162.5 -12.5 -157.5 -7.5 {name=vss dir=inout}
-T {vss} -135 -16 0 0 0.15 0.15 {}
-L 4 -160 10 -140 10 {}
-B 5 -162.5 7.5 -157.5 12.5 {name=a dir=in}
-T {a} -135 4 0 0 0.15 0.15 {}
-L 4 -160 30 -140 30 {}
-B 5 -162.5 27.5 -157.5 32.5 {name=b dir=in}
-T {b} -135 24 0 0 0.15 0.15 {}
-L 4 160 -30 140 -30 {}
-B 5 157.5 -32.5 162.5 -27.5 {name=y dir=out}
-T {y} 135 -36 0 1 0.15 0.15 {}
-T {@symname} -135 -70 0 0 0.2 0.2 {}
-T {@name} -135 55 0 0 0.2 0.2 {}
+L 4 -60 -20 -30 -20 {}
+L 4 -60 20 -30 20 {}
+L 4 -30 -30 -30 30 {}
+L 4 -30 30 5 30 {}
+L 4 -30 -30 5 -30 {}
+A 4 5 0 30 270 180 {}
+A 4 40 0 5 0 360 {}
+L 4 45 0 60 0 {}
+L 4 0 -50 0 -30 {}
+L 4 0 30 0 50 {}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=a dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=b dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=y dir=out}
+T {a} -55 -34 0 0 0.15 0.15 {}
+T {b} -55 6 0 0 0.15 0.15 {}
+T {@symname} 5 -62 0 0 0.2 0.2 {}
+T {@name} 5 42 0 0 0.2 0.2 {}

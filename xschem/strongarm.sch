@@ -9,7 +9,7 @@ T {reset} 20 -110 0 0 0.3 0.3 {}
 T {latch} 520 -110 0 0 0.3 0.3 {}
 T {reset} 1000 -110 0 0 0.3 0.3 {}
 T {input pairs} 40 340 0 0 0.3 0.3 {}
-T {output buffers and SR latch} 1320 -110 0 0 0.3 0.3 {}
+T {output buffers and SR latch} 1300 -110 0 0 0.3 0.3 {}
 T {gate isolation} 20 880 0 0 0.3 0.3 {}
 T {Each input gate sits behind 50 kOhm, so the charge that a gate draws when the tail falls stays on that
 gate for the first nanoseconds of the decision. The signal and reference gates of a balanced comparator
@@ -33,8 +33,8 @@ C {devices/ipin.sym} 60 820 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} 1100 820 2 0 {name=p5 lab=inn}
 C {devices/ipin.sym} 680 640 3 0 {name=p6 lab=refp}
 C {devices/ipin.sym} 480 640 3 0 {name=p7 lab=refn}
-C {devices/opin.sym} 2160 290 0 0 {name=p8 lab=outp}
-C {devices/opin.sym} 2160 90 0 0 {name=p9 lab=outn}
+C {devices/opin.sym} 1760 340 0 0 {name=p8 lab=outp}
+C {devices/opin.sym} 1760 140 0 0 {name=p9 lab=outn}
 N 60 0 1180 0 {lab=vdd}
 N 60 0 60 30 {lab=vdd}
 N 240 0 240 30 {lab=vdd}
@@ -82,22 +82,6 @@ N 240 660 920 660 {lab=tail}
 N 580 660 580 690 {lab=tail}
 N 460 720 540 720 {lab=clk}
 N 580 750 580 820 {lab=vss}
-N 1640 100 1680 100 {lab=setp}
-N 1680 100 1680 130 {lab=setp}
-N 1680 130 1720 130 {lab=setp}
-N 1640 300 1680 300 {lab=setn}
-N 1680 300 1680 330 {lab=setn}
-N 1680 330 1720 330 {lab=setn}
-N 2040 90 2160 90 {lab=outn}
-N 2080 90 2080 380 {lab=outn}
-N 2080 380 1700 380 {lab=outn}
-N 1700 380 1700 350 {lab=outn}
-N 1700 350 1720 350 {lab=outn}
-N 2040 290 2160 290 {lab=outp}
-N 2120 290 2120 200 {lab=outp}
-N 2120 200 1700 200 {lab=outp}
-N 1700 200 1700 150 {lab=outp}
-N 1700 150 1720 150 {lab=outp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 60 0 0 {name=MSDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 60 0 0 {name=MSXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 60 0 1 {name=MLPP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -115,10 +99,6 @@ C {sg13g2_pr/rppd.sym} 160 560 2 0 {name=RIP w=0.5u l=97u model=rppd body=vss sp
 C {sg13g2_pr/rppd.sym} 480 560 2 0 {name=RRN w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 680 560 2 0 {name=RRP w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1000 560 2 0 {name=RIN w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {inv_2.sym} 1480 120 0 0 {name=XBP}
-C {inv_2.sym} 1480 320 0 0 {name=XBN}
-C {nor2_2.sym} 1880 120 0 0 {name=XLN}
-C {nor2_2.sym} 1880 320 0 0 {name=XLP}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} 200 60 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 960 60 2 0 {name=l3 lab=clk}
@@ -145,15 +125,31 @@ C {devices/lab_wire.sym} 200 460 0 0 {name=l23 lab=gip}
 C {devices/lab_wire.sym} 480 460 0 0 {name=l24 lab=grn}
 C {devices/lab_wire.sym} 720 460 0 0 {name=l25 lab=grp}
 C {devices/lab_wire.sym} 1000 460 0 0 {name=l26 lab=gin}
-C {devices/lab_wire.sym} 1680 100 0 0 {name=l27 lab=setp}
-C {devices/lab_wire.sym} 1680 300 0 0 {name=l28 lab=setn}
-C {devices/lab_pin.sym} 1320 100 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 1320 120 0 0 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 1320 140 0 0 {name=l31 lab=xp}
-C {devices/lab_pin.sym} 1320 300 0 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 1320 320 0 0 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 1320 340 0 0 {name=l34 lab=xn}
-C {devices/lab_pin.sym} 1720 90 0 0 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 1720 110 0 0 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 1720 290 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1720 310 0 0 {name=l38 lab=vss}
+N 1400 120 1500 120 {lab=setp}
+N 1400 320 1500 320 {lab=setn}
+N 1620 140 1760 140 {lab=outn}
+N 1700 140 1700 420 {lab=outn}
+N 1700 420 1480 420 {lab=outn}
+N 1480 420 1480 360 {lab=outn}
+N 1480 360 1500 360 {lab=outn}
+N 1620 340 1760 340 {lab=outp}
+N 1680 340 1680 240 {lab=outp}
+N 1680 240 1480 240 {lab=outp}
+N 1480 240 1480 160 {lab=outp}
+N 1480 160 1500 160 {lab=outp}
+C {inv_2.sym} 1360 120 0 0 {name=XBP}
+C {inv_2.sym} 1360 320 0 0 {name=XBN}
+C {nor2_2.sym} 1560 140 0 0 {name=XLN}
+C {nor2_2.sym} 1560 340 0 0 {name=XLP}
+C {devices/lab_pin.sym} 1320 120 0 0 {name=l27 lab=xp}
+C {devices/lab_pin.sym} 1320 320 0 0 {name=l28 lab=xn}
+C {devices/lab_wire.sym} 1450 120 0 0 {name=l29 lab=setp}
+C {devices/lab_wire.sym} 1450 320 0 0 {name=l30 lab=setn}
+C {devices/lab_pin.sym} 1360 90 0 0 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1360 150 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1360 290 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1360 350 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1560 90 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 1560 190 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1560 290 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1560 390 0 0 {name=l38 lab=vss}

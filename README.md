@@ -51,10 +51,24 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the 
 
 | folder | contents |
 |---|---|
-| `cells/` | cell sources, one `.subckt` a file, with the reason for each size beside the device |
-| `xschem/` | schematics and symbols laid out from `cells/` by `tools/sch_from_cir.py` (`make schematics`); generated, committed |
+| `xschem/` | the leaf cells: xschem schematics, edited as the source, with the reason for each size beside the device, and their symbols; `make netlists` writes `build/xschem/CELL.spice` |
 | `spice/` | hand-written levels above the cells: `flash9`, `flash17`, `dac33`, `stage1` |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the recorded runs in `benches/records.toml` |
 | `viepipe/` | measurements that run after a bench (conversion error, linearity fit), with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review and design notes |
+
+The logic cells are one set named by function and drive. The drive number counts the smallest inverter (0.3 um NMOS), rounded to a power of two, and every device has l = 0.13 um.
+
+| cell | function | NMOS / PMOS width (um) | used in |
+|---|---|---|---|
+| `inv_1` | inverter | 0.3 / 0.6 | `dac_unit`, `latch_1` |
+| `inv_2` | inverter | 0.5 / 1 | `clockgen`, `dac_decode`, `strongarm` |
+| `nand2_1` | two-input NAND | 0.6 / 0.6 | `dac_decode` |
+| `nand2_2` | two-input NAND | 1 / 1 | `clockgen` |
+| `nor2_1` | two-input NOR | 0.3 / 1.2 | `dac_decode`, `dac_unit` |
+| `nor2_2` | two-input NOR | 0.5 / 2 | `clockgen`, `strongarm` |
+| `latch_1` | transmission-gate D latch, transparent while `en` is high | 0.3 / 0.6 | `dac_decode` |
+| `clkinv_4` | clock inverter, up to 60 fF | 1 / 2 | `clockgen` |
+| `clkinv_8` | clock inverter, up to 150 fF | 2 / 4 (2 fingers) | `clockgen` |
+| `clkinv_16` | clock inverter, up to 250 fF | 4 (2 fingers) / 8 (4 fingers) | `clockgen` |
