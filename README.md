@@ -58,7 +58,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the 
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review and design notes |
 
-The logic cells are one set named by function and drive. The drive number counts the smallest inverter (0.3 um NMOS), rounded to a power of two, and every device has l = 0.13 um.
+The logic cells are one set named by function and drive. The number after the name is the drive in units of the smallest inverter (0.3 um NMOS), rounded to a power of two. Every device in them has l = 0.13 um.
 
 | cell | function | NMOS / PMOS width (um) | used in |
 |---|---|---|---|
