@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists stage1 test pytest signoff pending times records race timing metastable decision clean
+.PHONY: all setup netlists crossings mismatch stage1 test pytest signoff pending times records race timing metastable decision clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -74,6 +74,15 @@ metastable: setup netlists
 
 decision: setup netlists
 	signoff sim $(RECORDS) cmp_decision --corner slow_cold
+
+# every block's shortest benches with passives against transistors, and mismatch where matching matters
+CROSSING_BENCHES := blk_clockgen blk_bootstrap blk_dac cmp_decision cmp_offset ra_loop ra_startup ra_linearity
+
+crossings: setup netlists
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_cold_bcs,fast_hot_wcs --samples 0 -j 4 --out build/records/crossings
+
+mismatch: setup netlists
+	signoff sim $(RECORDS) ra_linearity stage1 --corner tt -j 8 --out build/records/mismatch
 
 records: race timing metastable decision
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0

@@ -67,6 +67,8 @@ rt3 t3_src t3 100
 * cycles to bring it back. The bench therefore starts with tstart of phi1, during which this source pulls
 * the sense node toward the level that an ideal refresh settles it to (sense - output common mode =
 * vbp - vcm) within a few hundred ns. At tstart it lets go, and the clock starts 20 ns later.
-* It is zero in the operating point, so the operating point converges at every corner.
+* It is zero in the operating point, so the operating point converges at every corner. The sense node
+* starts at vdd - 0.51 V, within 50 mV of vbp at every corner, so that little charge has to move.
+.ic v(xdut.xamp.cmc)={vdd-0.51}
 bstart xdut.xamp.cmc 0 i = (time > 1n && time < {tstart}) ?
 + 2u*(v(xdut.xamp.cmc) - v(xdut.xamp.vbp) - 0.5*(v(resp) + v(resn)) + v(vcm)) : 0
