@@ -1,5 +1,8 @@
 * ra: residue transfer at 2 MS/s over +-0.75 delta at the amplifier input
 .include ../build/xschem/ra.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/ref_ladder.spice
+.include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
 vdd vdd 0 {vdd}
@@ -90,9 +93,13 @@ xd8b vrefn phi2b dln vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 cwsp sump 0 300f
 cwsn sumn 0 300f
 
-* flash17 inputs, 16 StrongARM gates a side; estimate until flash17 exists
-cflp resp 0 60f
-cfln resn 0 60f
+* flash17 on the residue, latching where phi2e falls and reset from phi2 on
+vc17 c17_src 0 pulse({vdd} 0 258.5n 150p 150p 241.85n 500n)
+rc17 c17_src c17 100
+xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
+xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
 
 * Start with the outputs at vcm, so the operating point leaves the CMFB sense

@@ -1,11 +1,20 @@
 * ra: differential and common-mode loop gain in phi2 (Tian probe)
 .include ../build/xschem/ra.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/ref_ladder.spice
+.include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 rcm vcm_src vcm 20
 ccm vcm 0 10p
+vrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 20
+crefp vrefp 0 1n
+vrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 20
+crefn vrefn 0 1n
 
 * phases held in phi2
 vphi1 phi1 0 0
@@ -26,9 +35,12 @@ xcdn sumn vcm cap_cmim w=44.7u l=44.7u m=1
 cwsp sump 0 300f
 cwsn sumn 0 300f
 
-* flash17 inputs, 16 StrongARM gates a side; estimate until flash17 exists
-cflp resp 0 60f
-cfln resn 0 60f
+* flash17 on the residue, held in reset as in phi2
+vc17 c17 0 0
+xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
+xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 * stage-2 stand-in, sampling in phi2; standin=0 leaves it out for the record without it
 .param standin=1
 .param with_standin={standin}
