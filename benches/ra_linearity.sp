@@ -106,8 +106,13 @@ xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
 * capacitors with their refreshed charge instead of an arbitrary one.
 .ic v(resp)={vcm} v(resn)={vcm}
 
+* supply, temperature and a lone rppd at 1 uA, to show that the second run is at the trim condition
+btemp tempc 0 v = temper
+iref 0 rtest 1u
+xrtest rtest 0 0 rppd w=0.5u l=23u b=0 m=1
+
 .tran 0.5n 18505n
-.save v(resp) v(resn)
+.save v(resp) v(resn) v(vdd) v(tempc) v(rtest)
 
 .control
 run
@@ -138,6 +143,54 @@ if failed = 0
   wrdata ra_linearity.txt residue
 else
   echo ra_linearity: $&failed residue readings failed
+end
+
+* gain of the gain-plus-cubic fit; the levels are symmetric, so the offset drops out
+setplot tran1
+let x2 = xin*xin
+let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
+let kelvin = v(tempc)[0] + 273.15
+let rtest_ohm = v(rtest)[length(v(rtest)) - 1]/1e-6
+
+* the same transfer at the trim condition of this process, 27 C and 1.2 V
+alterparam vdd=1.2
+reset
+option temp=27
+run
+let out = v(resp) - v(resn)
+let xin = vector(31)
+let res = vector(31)
+let failed = 0
+let k = 0
+while k < 31
+  let xin[k] = (k - 15)*0.0075
+  let at = (k + 7)*500e-9 + 0.5e-9
+  let r = 1e3
+  meas tran r find out at=$&at
+  if r > 100
+    let failed = failed + 1
+  else
+    let res[k] = r
+  end
+  let k = k + 1
+end
+let x2 = xin*xin
+let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
+
+* The check on the rppd value shows that the devices, not only the B sources, took the new temperature.
+let trim_temp_ok = abs(v(tempc)[0] - 27) lt 0.01
+let trim_vdd_ok = abs(v(vdd)[0] - 1.2) lt 1e-3
+let rppd_moved = abs(v(rtest)[length(v(rtest)) - 1]/1e-6/tran1.rtest_ohm - 1)
+let temp_moved = abs(tran1.kelvin - 300.15)
+if (temp_moved gt 10) & (rppd_moved lt 1e-3)
+  let trim_temp_ok = 0
+end
+if (tran1.failed = 0) & (failed = 0) & trim_temp_ok & trim_vdd_ok
+  let gain_drift_pct = 100*(tran1.gain/gain - 1)
+  let gain_trim = gain
+  print gain_drift_pct gain_trim
+else
+  echo ra_linearity: the run at the trim condition failed or did not reach 27 C and 1.2 V
 end
 .endc
 .end
