@@ -1,5 +1,8 @@
 * ra: residue transfer at 2 MS/s over +-0.75 delta at the amplifier input
 .include ../build/xschem/ra.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/ref_ladder.spice
+.include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
 vdd vdd 0 {vdd}
@@ -49,7 +52,7 @@ binn inn_src 0 v = {vcm} - 0.5*v(x)
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+x1 vdd 0 vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * sampling capacitors: the input in phi1, vcm in phi2. The vcm switches are wide because a
 * transmission gate at mid-rail is about 8 kOhm at slow_cold for 4u/8u, which would slow the transfer.
@@ -90,17 +93,26 @@ xd8b vrefn phi2b dln vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 cwsp sump 0 300f
 cwsn sumn 0 300f
 
-* flash17 inputs, 16 StrongARM gates a side; estimate until flash17 exists
-cflp resp 0 60f
-cfln resn 0 60f
+* flash17 on the residue, latching where phi2e falls and reset from phi2 on
+vc17 c17_src 0 pulse({vdd} 0 258.5n 150p 150p 241.85n 500n)
+rc17 c17_src c17 100
+xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
+xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
 
 * Start with the outputs at vcm, so the operating point leaves the CMFB sense
 * capacitors with their refreshed charge instead of an arbitrary one.
 .ic v(resp)={vcm} v(resn)={vcm}
 
+* supply, temperature and a lone rppd at 1 uA, to show that the second run is at the trim condition
+btemp tempc 0 v = temper
+iref 0 rtest 1u
+xrtest rtest 0 0 rppd w=0.5u l=23u b=0 m=1
+
 .tran 0.5n 18505n
-.save v(resp) v(resn)
+.save v(resp) v(resn) v(vdd) v(tempc) v(rtest)
 
 .control
 run
@@ -131,6 +143,54 @@ if failed = 0
   wrdata ra_linearity.txt residue
 else
   echo ra_linearity: $&failed residue readings failed
+end
+
+* gain of the gain-plus-cubic fit; the levels are symmetric, so the offset drops out
+setplot tran1
+let x2 = xin*xin
+let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
+let kelvin = v(tempc)[0] + 273.15
+let rtest_ohm = v(rtest)[length(v(rtest)) - 1]/1e-6
+
+* the same transfer at the trim condition of this process, 27 C and 1.2 V
+alterparam vdd=1.2
+reset
+option temp=27
+run
+let out = v(resp) - v(resn)
+let xin = vector(31)
+let res = vector(31)
+let failed = 0
+let k = 0
+while k < 31
+  let xin[k] = (k - 15)*0.0075
+  let at = (k + 7)*500e-9 + 0.5e-9
+  let r = 1e3
+  meas tran r find out at=$&at
+  if r > 100
+    let failed = failed + 1
+  else
+    let res[k] = r
+  end
+  let k = k + 1
+end
+let x2 = xin*xin
+let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
+
+* The check on the rppd value shows that the devices, not only the B sources, took the new temperature.
+let trim_temp_ok = abs(v(tempc)[0] - 27) lt 0.01
+let trim_vdd_ok = abs(v(vdd)[0] - 1.2) lt 1e-3
+let rppd_moved = abs(v(rtest)[length(v(rtest)) - 1]/1e-6/tran1.rtest_ohm - 1)
+let temp_moved = abs(tran1.kelvin - 300.15)
+if (temp_moved gt 10) & (rppd_moved lt 1e-3)
+  let trim_temp_ok = 0
+end
+if (tran1.failed = 0) & (failed = 0) & trim_temp_ok & trim_vdd_ok
+  let gain_drift_pct = 100*(tran1.gain/gain - 1)
+  let gain_trim = gain
+  print gain_drift_pct gain_trim
+else
+  echo ra_linearity: the run at the trim condition failed or did not reach 27 C and 1.2 V
 end
 .endc
 .end

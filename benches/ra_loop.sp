@@ -1,12 +1,20 @@
 * ra: differential and common-mode loop gain in phi2 (Tian probe)
 .include ../build/xschem/ra.spice
-.include lib/ra_loop_cut.sp
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/ref_ladder.spice
+.include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 rcm vcm_src vcm 20
 ccm vcm 0 10p
+vrefp refp_src 0 {vrefp}
+rrefp refp_src vrefp 20
+crefp vrefp 0 1n
+vrefn refn_src 0 {vrefn}
+rrefn refn_src vrefn 20
+crefn vrefn 0 1n
 
 * phases held in phi2
 vphi1 phi1 0 0
@@ -16,7 +24,7 @@ vphi1eb phi1eb 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b otap otan vicm vbp cmc ra_cut
+x1 vdd 0 vcm sump sumn otap otan resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * sampling and DAC capacitors, bottom plates at the references in phi2
 xcsp sump vcm cap_cmim w=44.7u l=44.7u m=1
@@ -27,9 +35,12 @@ xcdn sumn vcm cap_cmim w=44.7u l=44.7u m=1
 cwsp sump 0 300f
 cwsn sumn 0 300f
 
-* flash17 inputs, 16 StrongARM gates a side; estimate until flash17 exists
-cflp resp 0 60f
-cfln resn 0 60f
+* flash17 on the residue, held in reset as in phi2
+vc17 c17 0 0
+xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
+xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 * stage-2 stand-in, sampling in phi2; standin=0 leaves it out for the record without it
 .param standin=1
 .param with_standin={standin}
@@ -47,12 +58,12 @@ itn 0 otan dc 0 ac 0
 * Each feeds back with the ratio of its capacitive divider (0.105 at the summing node, near 1 at cmc),
 * so the loop gain is the same above and below their corners (about 200 Hz and 4 kHz). 100 MOhm holds
 * the operating point against the leakage of the open switches at 105 C.
-bsp dcp 0 v = v(vicm) + 0.105*(v(resp) - v(vcm))
-bsn dcn 0 v = v(vicm) + 0.105*(v(resn) - v(vcm))
+bsp dcp 0 v = v(x1.vicm) + 0.105*(v(resp) - v(vcm))
+bsn dcn 0 v = v(x1.vicm) + 0.105*(v(resn) - v(vcm))
 rdp dcp sump 1e8
 rdn dcn sumn 1e8
-bcm dcc 0 v = v(vbp) + 0.5*(v(resp) + v(resn)) - v(vcm)
-rdc dcc cmc 1e8
+bcm dcc 0 v = v(x1.vbp) + 0.5*(v(resp) + v(resn)) - v(vcm)
+rdc dcc x1.cmc 1e8
 
 .save v(otap) v(otan) v(resp) v(resn) i(vtp) i(vtn)
 
