@@ -9,7 +9,7 @@ vphi1e phi1e 0 {vdd}
 vphi1eb phi1eb 0 0
 vphi2 phi2 0 0
 vphi2b phi2b 0 {vdd}
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+x1 vdd 0 vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 xcsp sump vcm cap_cmim w=44.7u l=44.7u m=1
 xcsn sumn vcm cap_cmim w=44.7u l=44.7u m=1
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load

@@ -49,7 +49,7 @@ binn inn_src 0 v = {vcm} - 0.5*v(x)
 rinp inp_src inp 100
 rinn inn_src inn 100
 
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+x1 vdd 0 vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * sampling capacitors: the input in phi1, vcm in phi2. The vcm switches are wide because a
 * transmission gate at mid-rail is about 8 kOhm at slow_cold for 4u/8u, which would slow the transfer.

@@ -1,6 +1,5 @@
 * ra: differential and common-mode loop gain in phi2 (Tian probe)
 .include ../build/xschem/ra.spice
-.include lib/ra_loop_cut.sp
 .include lib/stage2_load.sp
 
 vdd vdd 0 {vdd}
@@ -16,7 +15,7 @@ vphi1eb phi1eb 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b otap otan vicm vbp cmc ra_cut
+x1 vdd 0 vcm sump sumn otap otan resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * sampling and DAC capacitors, bottom plates at the references in phi2
 xcsp sump vcm cap_cmim w=44.7u l=44.7u m=1
@@ -47,12 +46,12 @@ itn 0 otan dc 0 ac 0
 * Each feeds back with the ratio of its capacitive divider (0.105 at the summing node, near 1 at cmc),
 * so the loop gain is the same above and below their corners (about 200 Hz and 4 kHz). 100 MOhm holds
 * the operating point against the leakage of the open switches at 105 C.
-bsp dcp 0 v = v(vicm) + 0.105*(v(resp) - v(vcm))
-bsn dcn 0 v = v(vicm) + 0.105*(v(resn) - v(vcm))
+bsp dcp 0 v = v(x1.vicm) + 0.105*(v(resp) - v(vcm))
+bsn dcn 0 v = v(x1.vicm) + 0.105*(v(resn) - v(vcm))
 rdp dcp sump 1e8
 rdn dcn sumn 1e8
-bcm dcc 0 v = v(vbp) + 0.5*(v(resp) + v(resn)) - v(vcm)
-rdc dcc cmc 1e8
+bcm dcc 0 v = v(x1.vbp) + 0.5*(v(resp) + v(resn)) - v(vcm)
+rdc dcc x1.cmc 1e8
 
 .save v(otap) v(otan) v(resp) v(resn) i(vtp) i(vtn)
 

@@ -17,7 +17,7 @@ rphi1eb phi1eb 0 100
 rphi2 phi2 0 100
 rphi2b phi2b vdd 100
 
-x1 vdd 0 vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+x1 vdd 0 vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * summing-node and output loads
 xcsp sump vcm cap_cmim w=63.2u l=63.2u m=1

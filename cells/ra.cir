@@ -1,9 +1,9 @@
 * residue amplifier: OTA, common-mode feedback, bias, feedback capacitors and resets
-.subckt ra vdd vss vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b
-*.pininfo vdd:B vss:B vcm:I sump:B sumn:B resp:O resn:O phi1:I phi1b:I phi1e:I phi1eb:I phi2:I phi2b:I
+.subckt ra vdd vss vcm sump sumn otap otan resp resn phi1 phi1b phi1e phi1eb phi2 phi2b
+*.pininfo vdd:B vss:B vcm:I sump:B sumn:B otap:O otan:O resp:B resn:B phi1:I phi1b:I phi1e:I phi1eb:I phi2:I phi2b:I
 * amplifier
 Xbias vdd vss vbp vbn vbnc vpc vicm bias
-Xota vdd vss sumn sump resp resn vbp vbn vbnc vpc cmn phi1 ota
+Xota vdd vss sumn sump otap otan vbp vbn vbnc vpc cmn phi1 ota
 Xcmfb vdd vss vcm vbp resp resn cmc rp1 rp2 rn1 rn2 cmn phi1 phi1b phi2 phi2b cmfb
 * feedback capacitors
 XCfp resp sump cap_cmim w=22.3u l=22.3u m=1 ; 0.75 pF, gain 4 with Cs = Cdac = 3 pF

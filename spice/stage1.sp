@@ -29,7 +29,7 @@ xdac vdd vss sump sumn vrefp vrefn vcm
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11 lo12 lo13 dac33
 
 * residue amplifier
-xamp vdd vss vcm sump sumn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
+xamp vdd vss vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * back-end flash on the residue
 xflash17 vdd vss resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31

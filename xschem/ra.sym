@@ -24,11 +24,17 @@ L 4 -160 -20 -140 -20 {}
 B 5 -162.5 -22.5 -157.5 -17.5 {name=sumn dir=inout}
 T {sumn} -135 -26 0 0 0.15 0.15 {}
 L 4 160 -100 140 -100 {}
-B 5 157.5 -102.5 162.5 -97.5 {name=resp dir=out}
-T {resp} 135 -106 0 1 0.15 0.15 {}
+B 5 157.5 -102.5 162.5 -97.5 {name=otap dir=out}
+T {otap} 135 -106 0 1 0.15 0.15 {}
 L 4 160 -80 140 -80 {}
-B 5 157.5 -82.5 162.5 -77.5 {name=resn dir=out}
-T {resn} 135 -86 0 1 0.15 0.15 {}
+B 5 157.5 -82.5 162.5 -77.5 {name=otan dir=out}
+T {otan} 135 -86 0 1 0.15 0.15 {}
+L 4 160 -40 140 -40 {}
+B 5 157.5 -42.5 162.5 -37.5 {name=resp dir=inout}
+T {resp} 135 -46 0 1 0.15 0.15 {}
+L 4 160 -20 140 -20 {}
+B 5 157.5 -22.5 162.5 -17.5 {name=resn dir=inout}
+T {resn} 135 -26 0 1 0.15 0.15 {}
 L 4 -160 0 -140 0 {}
 B 5 -162.5 -2.5 -157.5 2.5 {name=phi1 dir=in}
 T {phi1} -135 -6 0 0 0.15 0.15 {}
