@@ -46,6 +46,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 stage1: setup netlists
 	signoff sim $(CONFIG) stage1 --corner tt
 
+# layout of ra, drawn by Magic; KLayout then adds the EXTBlock layer that Magic leaves out of rppd
+.PHONY: layout
+layout: build/layout/ra.gds
+
+build/layout/ra.gds: layout/ra.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ra.tcl </dev/null
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
