@@ -18,7 +18,7 @@ set size(refp)    {1 0.13 1}
 set size(sharen)  {2 0.13 1}
 set size(sharep)  {4 0.13 1}
 set size(rsum)    {4 0.13 1}
-set size(rdiff)   {6 0.13 4}
+set size(rdiff)   {6 0.13 2}
 set size(eqn)     {4 0.13 1}
 set size(eqp)     {8 0.13 1}
 set size(bunit)   {4 1 1}
@@ -433,7 +433,8 @@ lappend pair PD2
 res R1 miller xp mp
 res R2 miller xn mn
 mos MRP  nmos rsum     phi1e sump vicm d up s up
-mos MRD  nmos rdiff    phi1e sump sumn d up s up
+mos MRDa nmos rdiff    phi1e sump sumn d up s up
+mos MRDb nmos rdiff    phi1e sumn sump d up s up
 mos MRN  nmos rsum     phi1e sumn vicm d up s up
 
 # row 5: capacitors
@@ -488,7 +489,11 @@ proc order {name extra} {
         if {![dict exists $want($name) $net]} { dict set want($name) $net spine }
     }
     dict for {net side} $want($name) { dict lappend lists $side $net }
-    global prefer
+    global prefer exact
+    if {[info exists exact($name)]} {
+        if {[lsort $exact($name)] ne [lsort [dict keys $want($name)]]} { error "track list of $name misses nets" }
+        return $exact($name)
+    }
     if {[info exists prefer($name)]} {
         set both {}
         foreach net $prefer($name) {
@@ -509,7 +514,7 @@ set rows [list \
     [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11} {M11 M9 M8 M10} {cMD} ch1 ch0] \
     [list row2 {bM3 bM4 bM8 bM10 bM12 bM5} {M12 M7 M16 M6 M13} {MEN cM1 cM3 cM5 cM7 cM9 cM11 cM13 cM15} ch2 ch1] \
     [list row3 {} {M14 M4 M1 M5 M15} {cMC MEP cM2 cM4 cM6 cM8 cM10 cM12 cM14 cM16} ch3 ch2] \
-    [list row4 {R1} $pair {R2 MRP MRD MRN} ch4 ch3] \
+    [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
     [list caps {bC1 Crp Csp C1} {Cfp Cfn} {C2 Csn Crn Ccm} {} ch4]]
 
 foreach r $rows {
@@ -551,6 +556,8 @@ foreach {net x names} $spines {
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
 set prefer(ch2) {vbp vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
 set prefer(ch3) {tail dn dp}
+# the summing nodes sit four tracks and a ground away from the reset clock
+set exact(ch4) {phi1e vicm xp xn mp mn vss sump sumn rp1 rp2 resp cmc otap resn otan rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name {}]
     puts "$name: $chanlist($name)"
@@ -611,8 +618,10 @@ tie n [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row3) - 0.7}] ch2 vdd
 lassign [span $pair] x1 y1 x2 y2
 rect nwell [expr {$x1 - 2.5}] [expr {$base(row4) - 1.3}] [expr {$x2 + 2.5}] [expr {$y2 + 0.4}]
 tie n [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row4) - 0.7}] ch3 tail
-lassign [span {MRP MRD MRN}] x1 y1 x2 y2
-tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$top(row4) + 0.4}] ch4 vss right
+lassign [span {MRDa MRP}] x1 y1 x2 y2
+tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.1}] [expr {$top(row4) + 0.4}] ch4 vss right
+lassign [span {MRN MRDb}] x1 y1 x2 y2
+tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.6}] [expr {$top(row4) + 0.4}] ch4 vss right
 
 clashes
 foreach {net x names} $spines { spine $net $x $names }
