@@ -1,44 +1,50 @@
 # Residue amplifier ra: OTA, CMFB, bias, resets and capacitors, placed and wired by hand
 
-# device sizes: w per finger, l, fingers (the schematic's w is w times nf)
-set size(tail)    {4 1 14}
-set size(pair)    {5 0.5 2}
-set size(pdummy)  {5 0.5 2}
-set size(pcasc)   {5 0.3 8}
-set size(ncasc)   {9 1 2}
-set size(nload)   {2.6 1 1}
-set size(ncm)     {2 1 6}
-set size(nout)    {3.5 1 2}
-set size(pout)    {4 1 6}
-set size(stageq)  {2 0.13 1}
-set size(cmctl)   {4 1 3}
-set size(cmload)  {2 1 3}
-set size(refn)    {0.5 0.13 1}
-set size(refp)    {1 0.13 1}
-set size(sharen)  {2 0.13 1}
-set size(sharep)  {4 0.13 1}
-set size(rsum)    {4 0.13 1}
-set size(rdiff)   {6 0.13 2}
-set size(eqn)     {4 0.13 1}
-set size(eqp)     {8 0.13 1}
-set size(bunit)   {4 1 1}
-set size(bcore)   {4 1 4}
-set size(bcasc)   {8 0.5 1}
-set size(bpullup) {0.15 20 1}
-set size(bclear)  {8 0.5 1}
-set size(bpull)   {0.3 1 1}
-set size(breplica) {2.7 1 1}
-set size(bload)   {2 1 1}
-set rsize(miller) {0.5 15}
-set rsize(core)   {0.5 23}
-set rsize(casc)   {0.5 70}
-set rsize(icm)    {0.5 116}
-set rsize(pcg)    {0.5 24}
-set csize(cf)     {22.3 22.3}
-set csize(cmiller) {21.6 21.6}
-set csize(csense) {8 8}
-set csize(cdiv)   {32 32}
-set csize(cicm)   {20 20}
+# device sizes: w of one finger, l, fingers (the schematic's w is the product of the first and last)
+# OTA
+set size(tail)     {4 1 14}     ;# XM1
+set size(pair)     {5 0.5 2}    ;# XM2, XM3, each drawn as four units
+set size(pdummy)   {5 0.5 2}
+set size(pcasc)    {5 0.3 8}    ;# XM4, XM5
+set size(ncasc)    {9 1 2}      ;# XM6, XM7
+set size(nload)    {2.6 1 1}    ;# XM8, XM9
+set size(ncm)      {2 1 6}      ;# XM10, XM11
+set size(nout)     {3.5 1 2}    ;# XM12, XM13
+set size(pout)     {4 1 6}      ;# XM14, XM15
+set size(stageq)   {2 0.13 1}   ;# XM16
+# CMFB
+set size(cmctl)    {4 1 3}      ;# XMC
+set size(cmload)   {2 1 3}      ;# XMD
+set size(refn)     {0.5 0.13 1} ;# XM1, XM3, XM5, XM7
+set size(refp)     {1 0.13 1}   ;# XM2, XM4, XM6, XM8
+set size(sharen)   {2 0.13 1}   ;# XM9, XM11, XM13, XM15
+set size(sharep)   {4 0.13 1}   ;# XM10, XM12, XM14, XM16
+# resets and equaliser
+set size(rsum)     {4 0.13 1}   ;# XMRP, XMRN
+set size(rdiff)    {6 0.13 2}   ;# XMRD, drawn as two halves
+set size(eqn)      {4 0.13 1}   ;# XMEN
+set size(eqp)      {8 0.13 1}   ;# XMEP
+# bias
+set size(bunit)    {4 1 1}      ;# XM3, XM4, XM8, XM10, XM12
+set size(bcore)    {4 1 4}      ;# XM2
+set size(bcasc)    {8 0.5 1}    ;# XM13
+set size(bpullup)  {0.15 20 1}  ;# XM5
+set size(bclear)   {8 0.5 1}    ;# XM6
+set size(bpull)    {0.3 1 1}    ;# XM7
+set size(breplica) {2.7 1 1}    ;# XM9
+set size(bload)    {2 1 1}      ;# XM11
+# resistors: w, l
+set rsize(miller)  {0.5 15}     ;# ota XR1, XR2
+set rsize(core)    {0.5 23}     ;# bias XR1
+set rsize(casc)    {0.5 70}     ;# bias XR2
+set rsize(icm)     {0.5 116}    ;# bias XR3
+set rsize(pcg)     {0.5 24}     ;# bias XR4
+# capacitors: w, l
+set csize(cf)      {22.3 22.3}  ;# XCfp, XCfn
+set csize(cmiller) {21.6 21.6}  ;# ota XC1, XC2
+set csize(csense)  {8 8}        ;# XCsp, XCsn, XCrp, XCrn
+set csize(cdiv)    {32 32}      ;# XCcm
+set csize(cicm)    {20 20}      ;# bias XC1
 
 # routing grid
 set pitch 0.7
@@ -333,7 +339,6 @@ proc wire_cap {inst down} {
         via via3 $x $yt
         global reach
         lappend reach($down,$net) $x
-        puts "CAPSTUB $inst $net $x"
     }
 }
 
@@ -352,7 +357,7 @@ proc tie {kind x1 x2 y name net {ends {left right}}} {
 }
 
 proc pin {net layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $net FreeSans 0.5 0 0 0 c $layer
     port make
 }
@@ -482,12 +487,9 @@ proc plan {inst up down} {
 }
 
 # track order: nets reached from below first, shared nets next, nets reached from above last
-proc order {name extra} {
+proc order {name} {
     global want
     set lists {below {} both {} above {} spine {}}
-    foreach net $extra {
-        if {![dict exists $want($name) $net]} { dict set want($name) $net spine }
-    }
     dict for {net side} $want($name) { dict lappend lists $side $net }
     global prefer exact
     if {[info exists exact($name)]} {
@@ -559,8 +561,7 @@ set prefer(ch3) {tail dn dp}
 # the summing nodes sit four tracks and a ground away from the reset clock
 set exact(ch4) {phi1e vicm xp xn mp mn vss sump sumn rp1 rp2 resp cmc otap resn otan rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
-    set chanlist($name) [order $name {}]
-    puts "$name: $chanlist($name)"
+    set chanlist($name) [order $name]
 }
 
 # placement from the bottom up
@@ -623,7 +624,7 @@ tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.1}] [expr {$top(row4) + 0.4}] ch4 vss ri
 lassign [span {MRN MRDb}] x1 y1 x2 y2
 tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.6}] [expr {$top(row4) + 0.4}] ch4 vss right
 
-clashes
+if {[clashes]} { error "stubs of different nets touch" }
 foreach {net x names} $spines { spine $net $x $names }
 tracks
 
@@ -633,7 +634,7 @@ foreach {net name} {
     phi1 ch2  phi1b ch3  phi1e ch4  phi2 ch2  phi2b ch3
 } {
     set xs [lsort -real $reach($name,$net)]
-    pin $net metal3 [lindex $xs 0] [track_y $name $net]
+    pin $net metal3 [expr {[lindex $xs 0] - 0.2}] [track_y $name $net]
 }
 set yt [track_y ch4 phi1e]
 set xs [lsort -real $reach(ch4,phi1e)]
@@ -646,9 +647,7 @@ select top cell
 drc on
 drc check
 drc catchup
-puts "magic drc: [drc listall count total]"
-foreach {why boxes} [drc listall why] { puts "DRC [llength $boxes] $why [lrange $boxes 0 2]" }
+foreach {why boxes} [drc listall why] { puts "magic drc: [llength $boxes] x $why" }
 file mkdir build/layout
-
 gds write build/layout/ra.gds
 quit -noprompt
