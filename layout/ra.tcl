@@ -319,16 +319,22 @@ proc wire_res {inst up} {
     }
 }
 
-# bottom plate by a metal5 tab, top plate by a TopMetal1 tab, each dropped to metal4 and down to the channel
+# bottom plate by a metal5 tab, top plate by a TopMetal1 tab, each dropped to metal4 and down to the channel;
+# right of the axis the tabs are mirrored, so that the two halves of a pair see the same wiring
 proc wire_cap {inst down} {
-    global dev half
+    global dev half axis
     lassign [bbox $inst] x1 y1 x2 y2
     set d $dev($inst)
-    set xb [expr {$x1 + 0.8}]
+    if {($x1 + $x2) / 2.0 < $axis} {
+        set xb [expr {$x1 + 0.8}]
+        set xt [expr {$x2 - 1.5}]
+    } else {
+        set xb [expr {$x2 - 0.8}]
+        set xt [expr {$x1 + 1.5}]
+    }
     rect metal5 [expr {$xb - 0.5}] [expr {$y1 - 1.2}] [expr {$xb + 0.5}] [expr {$y1 + 0.3}]
     via via4 $xb [expr {$y1 - 0.7}] 0.15 0.25
     set ytab [expr {$y1 - 2.2}]
-    set xt [expr {$x2 - 1.5}]
     rect metal6 [expr {$xt - 0.9}] [expr {$ytab - 0.9}] [expr {$xt + 0.9}] [expr {$y1 + 2.0}]
     rect metal5 [expr {$xt - 0.5}] [expr {$ytab - 0.5}] [expr {$xt + 0.5}] [expr {$ytab + 0.5}]
     via via5 $xt $ytab 0.31 0.31
