@@ -256,13 +256,12 @@ proc tracks {} {
 
 # metal4 spine joining the tracks of one net in several channels
 proc spine {net x names} {
-    global half
+    global half reach
     set ys {}
     foreach name $names {
         set yt [track_y $name $net]
         lappend ys $yt
         via via3 $x $yt
-        global reach
         lappend reach($name,$net) $x
     }
     set ys [lsort -real $ys]
@@ -319,10 +318,10 @@ proc wire_res {inst up} {
     }
 }
 
-# bottom plate by a metal5 tab, top plate by a TopMetal1 tab, each dropped to metal4 and down to the channel;
-# right of the axis the tabs are mirrored, so that the two halves of a pair see the same wiring
+# Bottom plate by a metal5 tab, top plate by a TopMetal1 tab, each dropped to metal4 and down to the channel.
+# Right of the axis the tabs are mirrored, so that both halves of a pair see the same wiring.
 proc wire_cap {inst down} {
-    global dev half axis
+    global dev half axis reach
     lassign [bbox $inst] x1 y1 x2 y2
     set d $dev($inst)
     if {($x1 + $x2) / 2.0 < $axis} {
@@ -343,7 +342,6 @@ proc wire_cap {inst down} {
         set yt [track_y $down $net]
         rect metal4 [expr {$x - $half}] [expr {$yt - $half - 0.05}] [expr {$x + $half}] [expr {$y + 0.3}]
         via via3 $x $yt
-        global reach
         lappend reach($down,$net) $x
     }
 }
@@ -428,7 +426,7 @@ foreach {inst gate drain source} {
     cM10 phi2b rp1 resp  cM12 phi2b rp2 cmc  cM14 phi2b rn1 resn  cM16 phi2b rn2 cmc
 } { mos $inst pmos sharep $gate $drain $source d down s down }
 
-# row 4: input pair in its own well, common centroid ABBAABBA between dummies; Miller resistors; summing-node resets
+# row 4: input pair in its own well as common centroid ABBAABBA between dummies, Miller resistors, summing-node resets
 set pair {}
 mos PD1 pmos pdummy tail tail tail d down s down gdown 1
 lappend pair PD1
@@ -529,6 +527,7 @@ foreach r $rows {
     lassign $r name left centre right up down
     foreach inst [concat $left $centre $right] { plan $inst $up $down }
 }
+# ties
 need ch0 vss above
 need ch1 vss above
 need ch2 vdd above
@@ -564,7 +563,7 @@ foreach {net x names} $spines {
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
 set prefer(ch2) {vbp vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
 set prefer(ch3) {tail dn dp}
-# the summing nodes sit four tracks and a ground away from the reset clock
+# the summing nodes lie six tracks from the reset clock, behind a ground track
 set exact(ch4) {phi1e vicm xp xn mp mn vss sump sumn rp1 rp2 resp cmc otap resn otan rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name]
