@@ -563,8 +563,8 @@ foreach {net x names} $spines {
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
 set prefer(ch2) {vbp vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
 set prefer(ch3) {tail dn dp}
-# the summing nodes lie six tracks from the reset clock, behind a ground track
-set exact(ch4) {phi1e vicm xp xn mp mn vss sump sumn rp1 rp2 resp cmc otap resn otan rn1 rn2}
+# the summing nodes lie between ground and vicm tracks, five tracks from the reset clock
+set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp cmc otap resn otan rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name]
 }
