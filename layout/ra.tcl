@@ -154,7 +154,8 @@ proc tall {inst} {
     return [expr {$y2 - $y1}]
 }
 
-# a row of devices centred on x0, the centre group symmetric; left and right groups flank it
+# a row of devices centred on x0, the centre group symmetric; left and right groups flank it,
+# and a number in a group is a space in um
 proc row {y x0 left centre right} {
     global gap split
     set total 0
@@ -168,18 +169,28 @@ proc row {y x0 left centre right} {
     set rightx [expr {$x - $gap + $split}]
     set x [expr {$x0 - ($total - $gap) / 2.0 - $split + $gap}]
     foreach inst [lreverse $left] {
+        if {[string is double $inst]} { set x [expr {$x - $inst}]; continue }
         set x [expr {$x - $gap - [wide $inst]}]
         place $inst $x $y
     }
     set x $rightx
     foreach inst $right {
+        if {[string is double $inst]} { set x [expr {$x + $inst}]; continue }
         place $inst $x $y
         set x [expr {$x + [wide $inst] + $gap}]
     }
-    foreach inst [concat $left $centre $right] {
+    foreach inst [devices $left $centre $right] {
         set top [expr {max($top, $y + [tall $inst])}]
     }
     return $top
+}
+
+proc devices {args} {
+    set found {}
+    foreach inst [concat {*}$args] {
+        if {![string is double $inst]} { lappend found $inst }
+    }
+    return $found
 }
 
 # channels of metal3 tracks, one track for each net
@@ -514,19 +525,26 @@ proc order {name} {
 }
 
 # rows from the bottom: name, left, centre, right, channel above, channel below
+set biasp {bM3 bM4 bM8 bM10 bM12 bM5}
 set rows [list \
     [list resA {} {bR3} {} ch0 {}] \
     [list resB {} {bR2 bR4 bR1} {} ch0 {}] \
     [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11} {M11 M9 M8 M10} {cMD} ch1 ch0] \
-    [list row2 {bM3 bM4 bM8 bM10 bM12 bM5} {M12 M7 M16 M6 M13} {MEN cM1 cM3 cM5 cM7 cM9 cM11 cM13 cM15} ch2 ch1] \
-    [list row3 {} {M14 M4 M1 M5 M15} {cMC MEP cM2 cM4 cM6 cM8 cM10 cM12 cM14 cM16} ch3 ch2] \
+    [list row2 [concat $biasp 3.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} {cM5 cM7 cM13 cM15 MEN} ch2 ch1] \
+    [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {cM6 cM8 cM14 cM16 MEP cMC} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
-    [list caps {bC1 Crp Csp C1} {Cfp Cfn} {C2 Csn Crn Ccm} {} ch4]]
+    [list caps {Crp Csp C1} {Cfp Cfn} {C2 Csn Crn} {} ch4]]
 
 foreach r $rows {
     lassign $r name left centre right up down
-    foreach inst [concat $left $centre $right] { plan $inst $up $down }
+    foreach inst [devices $left $centre $right] { plan $inst $up $down }
 }
+# The two capacitors with a ground bottom plate lie over the bias and CMFB devices, which they shield.
+need ch1 vicm above
+need ch1 vss above
+need ch2 cmc above
+need ch2 vss above
+
 # ties
 need ch0 vss above
 need ch1 vss above
@@ -549,12 +567,12 @@ set spines {
     xn   16    {ch2 ch4}
     cmn  20    {ch1 ch2}
     otan 25    {ch2 ch4}
-    resp 32    {ch2 ch4}
-    rp1  33.5  {ch2 ch4}
-    rp2  35    {ch2 ch4}
-    rn1  36.5  {ch2 ch4}
-    rn2  38    {ch2 ch4}
-    resn 39.5  {ch2 ch4}
+    resp -36   {ch2 ch4}
+    rp1  -37.5 {ch2 ch4}
+    rp2  -39   {ch2 ch4}
+    resn 36    {ch2 ch4}
+    rn1  37.5  {ch2 ch4}
+    rn2  39    {ch2 ch4}
     cmc  41    {ch2 ch3 ch4}
 }
 foreach {net x names} $spines {
@@ -582,10 +600,17 @@ foreach r $rows {
     set y [expr {$top($name) + 0.9}]
 }
 
+set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
+place bC1 [lindex [bbox Crp] 0] [expr {$ytop + 3.2}]
+set ytop [track_y ch2 [lindex $chanlist(ch2) end]]
+place Ccm [expr {[lindex [bbox Crn] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
+
 # wiring of every device
+wire_cap bC1 ch1
+wire_cap Ccm ch2
 foreach r $rows {
     lassign $r name left centre right up down
-    foreach inst [concat $left $centre $right] {
+    foreach inst [devices $left $centre $right] {
         switch [dict get $dev($inst) kind] {
             res { wire_res $inst $up }
             cap { wire_cap $inst $down }
@@ -606,18 +631,18 @@ proc span {insts} {
 
 # wells and ties
 lassign [lindex $rows 2] name left centre right
-lassign [span [concat $left $centre $right]] x1 y1 x2 y2
+lassign [span [devices $left $centre $right]] x1 y1 x2 y2
 tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row1) - 0.7}] ch0 vss
 
 lassign [lindex $rows 3] name left centre right
-lassign [span $left] x1 y1 x2 y2
+lassign [span $biasp] x1 y1 x2 y2
 rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.4}] [expr {$x2 + 0.6}] [expr {$top(row2) + 1.2}]
 tie n [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] [expr {$top(row2) + 0.6}] ch2 vdd left
-lassign [span [concat $centre $right]] x1 y1 x2 y2
+lassign [span [devices [lrange $left [llength $biasp] end] $centre $right]] x1 y1 x2 y2
 tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row2) - 0.7}] ch1 vss
 
 lassign [lindex $rows 4] name left centre right
-lassign [span [concat $left $centre $right]] x1 y1 x2 y2
+lassign [span [devices $left $centre $right]] x1 y1 x2 y2
 rect nwell [expr {$x1 - 2.5}] [expr {$base(row3) - 1.3}] [expr {$x2 + 2.5}] [expr {$y2 + 0.4}]
 tie n [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row3) - 0.7}] ch2 vdd
 
