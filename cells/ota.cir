@@ -26,9 +26,6 @@ XR1 xp mp vss rppd w=0.5u l=15u b=0 m=1 ; above 1/gm2, zero in the left half pla
 XR2 xn mn vss rppd w=0.5u l=15u b=0 m=1 ; as XR1
 XC1 mp outp cap_cmim w=21.6u l=21.6u m=1 ; 0.7 pF sets GBW
 XC2 mn outn cap_cmim w=21.6u l=21.6u m=1 ; as XC1
-* bottom plates of XC1 and XC2, wiring
-CW1 outp vss 10f
-CW2 outn vss 10f
 * first-stage equalizer in phi1
 XM16 xp phi1 xn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; keeps stage 1 out of saturation during reset
 .ends

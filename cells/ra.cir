@@ -21,9 +21,4 @@ XMRD sump phi1e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4 m=1 ; carries the diffe
 * output equalizer, clears Cf
 XMEN resp phi1 resn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; wide: at mid-rail both devices are weak at slow_cold, and a residue left here carries into the next cycle
 XMEP resp phi1b resn vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 ; twice XMEN
-* wire loads
-CW1 sump vss 20f
-CW2 sumn vss 20f
-CW3 resp vss 30f
-CW4 resn vss 30f
 .ends
