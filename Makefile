@@ -5,6 +5,7 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/viepipe.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
@@ -38,27 +39,38 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem
 stage1: setup netlists
 	signoff sim $(CONFIG) stage1 --corner tt
 
+# layout of ra, drawn by Magic; KLayout then adds the EXTBlock layer that Magic leaves out of rppd
+.PHONY: layout
+layout: build/layout/ra.gds
+
+build/layout/ra.gds: layout/ra.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ra.tcl </dev/null
+	@test -s $@ || { echo "$@: Magic wrote no layout"; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-test: setup netlists
+test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory times pending; exit $$status
 
 # run time of every bench and corner of the last signoff run, from its deck's and its log's times
 times:
 	@echo "Bench run times (s):"
-	@find build/signoff/viepipe/spec -name run.log | sort | while read log; do \
+	@find build/signoff/*/spec -name run.log | sort | while read log; do \
 	    folder=$$(dirname $$log); \
-	    printf '  %-40s %s\n' "$${folder#build/signoff/viepipe/spec/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
+	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
 
 # runs recorded once outside CI, for the design review and the datasheet
 RECORDS := benches/records.toml

@@ -170,15 +170,5 @@ T {above 1/gm2, zero in
 the left half plane} 290 -190 0 0 0.18 0.18 {}
 T {as XR1} 1260 -175 0 0 0.18 0.18 {}
 T {as XC1} 1340 -175 0 0 0.18 0.18 {}
-C {devices/capa.sym} 100 20 0 0 {name=CW1 value=10f m=1}
-C {devices/capa.sym} 1500 20 0 0 {name=CW2 value=10f m=1}
-N 100 -60 200 -60 {}
-N 100 -60 100 -10 {}
-N 100 50 100 80 {}
-N 1400 -60 1500 -60 {}
-N 1500 -60 1500 -10 {}
-N 1500 50 1500 80 {}
-C {devices/lab_pin.sym} 100 -60 0 1 {name=l42 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1500 -60 0 0 {name=l43 sig_type=std_logic lab=outn}
-T {bottom plates of XC1
-and XC2, wiring} 20 110 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 200 -60 0 1 {name=l42 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1400 -60 0 0 {name=l43 sig_type=std_logic lab=outn}

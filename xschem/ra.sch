@@ -121,16 +121,3 @@ C {devices/lab_pin.sym} 380 2300 0 1 {name=l_XMEP_g lab=phi1b}
 C {devices/lab_pin.sym} 420 2270 0 0 {name=l_XMEP_s lab=resn}
 C {devices/lab_pin.sym} 420 2300 0 0 {name=l_XMEP_b lab=vdd}
 T {twice XMEN} 360 2345 0 0 0.18 0.18 {}
-T {wire loads} 0 2630 0 0 0.35 0.35 {}
-C {devices/capa.sym} 80 2740 0 0 {name=CW1 value=20f m=1}
-C {devices/lab_pin.sym} 80 2710 0 0 {name=l_CW1_p lab=sump}
-C {devices/lab_pin.sym} 80 2770 0 0 {name=l_CW1_m lab=vss}
-C {devices/capa.sym} 400 2740 0 0 {name=CW2 value=20f m=1}
-C {devices/lab_pin.sym} 400 2710 0 0 {name=l_CW2_p lab=sumn}
-C {devices/lab_pin.sym} 400 2770 0 0 {name=l_CW2_m lab=vss}
-C {devices/capa.sym} 720 2740 0 0 {name=CW3 value=30f m=1}
-C {devices/lab_pin.sym} 720 2710 0 0 {name=l_CW3_p lab=resp}
-C {devices/lab_pin.sym} 720 2770 0 0 {name=l_CW3_m lab=vss}
-C {devices/capa.sym} 1040 2740 0 0 {name=CW4 value=30f m=1}
-C {devices/lab_pin.sym} 1040 2710 0 0 {name=l_CW4_p lab=resn}
-C {devices/lab_pin.sym} 1040 2770 0 0 {name=l_CW4_m lab=vss}
