@@ -111,6 +111,7 @@ btemp tempc 0 v = temper
 iref 0 rtest 1u
 xrtest rtest 0 0 rppd w=0.5u l=23u b=0 m=1
 
+.csparam vcm_level = {vcm}
 .tran 0.5n 18505n
 .save v(resp) v(resn) v(vdd) v(tempc) v(rtest)
 
@@ -119,8 +120,10 @@ run
 let out = v(resp) - v(resn)
 let xin = vector(31)
 let res = vector(31)
-* residue where phi2e falls, 0.5 ns after clk rises; the sentinel shows a failed measure
+let outcm = 0.5*(v(resp) + v(resn))
+* residue and output common mode where phi2e falls, 0.5 ns after clk rises; the sentinel shows a failed measure
 let failed = 0
+let cm_error = 0
 let k = 0
 while k < 31
   let xin[k] = (k - 15)*0.0075
@@ -132,6 +135,15 @@ while k < 31
   else
     let res[k] = r
   end
+  let c = 1e3
+  meas tran c find outcm at=$&at
+  if c > 100
+    let failed = failed + 1
+  else
+    if abs(c - vcm_level) > cm_error
+      let cm_error = abs(c - vcm_level)
+    end
+  end
   let k = k + 1
 end
 if failed = 0
@@ -141,8 +153,11 @@ if failed = 0
   let x = tran1.xin
   setscale x
   wrdata ra_linearity.txt residue
+  setplot tran1
+  let cm_error_mv = 1e3*cm_error
+  print cm_error_mv
 else
-  echo ra_linearity: $&failed residue readings failed
+  echo ra_linearity: $&failed residue or common-mode readings failed
 end
 
 * gain of the gain-plus-cubic fit; the levels are symmetric, so the offset drops out

@@ -21,114 +21,133 @@ C {devices/ipin.sym} -300 360 0 0 {name=p13 lab=phi1}
 C {devices/ipin.sym} -300 390 0 0 {name=p14 lab=phi1b}
 C {devices/ipin.sym} -300 420 0 0 {name=p15 lab=phi2}
 C {devices/ipin.sym} -300 450 0 0 {name=p16 lab=phi2b}
+C {devices/ipin.sym} -300 480 0 0 {name=p17 lab=phi1e}
+C {devices/ipin.sym} -300 510 0 0 {name=p18 lab=phi1eb}
 T {control stage} 0 -10 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MC ng=3 m=1 w=12u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MC ng=6 m=1 w=24u l=2u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l_XMC_d lab=cmn}
 C {devices/lab_pin.sym} 60 100 0 1 {name=l_XMC_g lab=cmc}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l_XMC_s lab=vdd}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l_XMC_b lab=vdd}
-T {three bias units, so cmc = vbp gives the nominal current} 40 145 0 0 0.18 0.18 {}
+T {the W/L of three bias units, long for a low output conductance that the replica XMBP can follow} 40 145 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MD ng=3 m=1 w=6u l=1u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l_XMD_d lab=cmn}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_XMD_g lab=cmn}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l_XMD_s lab=vss}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l_XMD_b lab=vss}
 T {three load units: the mirror gain of 2 keeps the loop gain while the pole at cmn moves up} 360 145 0 0 0.18 0.18 {}
-T {refresh in phi1} 0 430 0 0 0.35 0.35 {}
+T {balance-point replica} 800 -10 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MBN ng=1 m=1 w=1.9u l=1u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 70 0 0 {name=l_XMBN_d lab=vr}
+C {devices/lab_pin.sym} 860 100 0 1 {name=l_XMBN_g lab=cmn}
+C {devices/lab_pin.sym} 900 130 0 0 {name=l_XMBN_s lab=vss}
+C {devices/lab_pin.sym} 900 100 0 0 {name=l_XMBN_b lab=vss}
+T {a third of XMD, slightly narrowed to centre the output common mode over the corners} 840 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MBP ng=2 m=1 w=8u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l_XMBP_d lab=vr}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_XMBP_g lab=vr}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l_XMBP_s lab=vdd}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l_XMBP_b lab=vdd}
+T {two fingers of XMC: vr is the cmc at which XMC gives the current the OTA needs} 1160 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 100 0 0 {name=Cvr m=1 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l_XCvr_c0 lab=vr}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=l_XCvr_c1 lab=vss}
+T {150 fF: keeps the end-of-phi2 kickback off vr} 1480 145 0 0 0.18 0.18 {}
+T {refresh in phi2} 0 430 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 540 0 0 {name=M1 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 510 0 0 {name=l_XM1_d lab=rp1}
-C {devices/lab_pin.sym} 60 540 0 1 {name=l_XM1_g lab=phi1}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l_XM1_g lab=phi2}
 C {devices/lab_pin.sym} 100 570 0 0 {name=l_XM1_s lab=vcm}
 C {devices/lab_pin.sym} 100 540 0 0 {name=l_XM1_b lab=vss}
-T {small, 97 fF to refresh in 245 ns} 40 585 0 0 0.18 0.18 {}
+T {small: the refresh only has to settle over many cycles} 40 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 540 0 0 {name=M2 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l_XM2_d lab=rp1}
-C {devices/lab_pin.sym} 380 540 0 1 {name=l_XM2_g lab=phi1b}
+C {devices/lab_pin.sym} 380 540 0 1 {name=l_XM2_g lab=phi2b}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l_XM2_s lab=vcm}
 C {devices/lab_pin.sym} 420 540 0 0 {name=l_XM2_b lab=vdd}
-T {twice the NMOS, as in every gate below} 360 585 0 0 0.18 0.18 {}
+T {twice the NMOS} 360 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 540 0 0 {name=M3 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 510 0 0 {name=l_XM3_d lab=rp2}
-C {devices/lab_pin.sym} 700 540 0 1 {name=l_XM3_g lab=phi1}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l_XM3_s lab=vbp}
+C {devices/lab_pin.sym} 700 540 0 1 {name=l_XM3_g lab=phi2}
+C {devices/lab_pin.sym} 740 570 0 0 {name=l_XM3_s lab=vr}
 C {devices/lab_pin.sym} 740 540 0 0 {name=l_XM3_b lab=vss}
 T {as XM1} 680 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 540 0 0 {name=M4 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 570 0 0 {name=l_XM4_d lab=rp2}
-C {devices/lab_pin.sym} 1020 540 0 1 {name=l_XM4_g lab=phi1b}
-C {devices/lab_pin.sym} 1060 510 0 0 {name=l_XM4_s lab=vbp}
+C {devices/lab_pin.sym} 1020 540 0 1 {name=l_XM4_g lab=phi2b}
+C {devices/lab_pin.sym} 1060 510 0 0 {name=l_XM4_s lab=vr}
 C {devices/lab_pin.sym} 1060 540 0 0 {name=l_XM4_b lab=vdd}
 T {as XM2} 1000 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 540 0 0 {name=M5 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 510 0 0 {name=l_XM5_d lab=rn1}
-C {devices/lab_pin.sym} 1340 540 0 1 {name=l_XM5_g lab=phi1}
+C {devices/lab_pin.sym} 1340 540 0 1 {name=l_XM5_g lab=phi2}
 C {devices/lab_pin.sym} 1380 570 0 0 {name=l_XM5_s lab=vcm}
 C {devices/lab_pin.sym} 1380 540 0 0 {name=l_XM5_b lab=vss}
 T {as XM1} 1320 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 540 0 0 {name=M6 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 570 0 0 {name=l_XM6_d lab=rn1}
-C {devices/lab_pin.sym} 1660 540 0 1 {name=l_XM6_g lab=phi1b}
+C {devices/lab_pin.sym} 1660 540 0 1 {name=l_XM6_g lab=phi2b}
 C {devices/lab_pin.sym} 1700 510 0 0 {name=l_XM6_s lab=vcm}
 C {devices/lab_pin.sym} 1700 540 0 0 {name=l_XM6_b lab=vdd}
 T {as XM2} 1640 585 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 760 0 0 {name=M7 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 730 0 0 {name=l_XM7_d lab=rn2}
-C {devices/lab_pin.sym} 60 760 0 1 {name=l_XM7_g lab=phi1}
-C {devices/lab_pin.sym} 100 790 0 0 {name=l_XM7_s lab=vbp}
+C {devices/lab_pin.sym} 60 760 0 1 {name=l_XM7_g lab=phi2}
+C {devices/lab_pin.sym} 100 790 0 0 {name=l_XM7_s lab=vr}
 C {devices/lab_pin.sym} 100 760 0 0 {name=l_XM7_b lab=vss}
 T {as XM1} 40 805 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 760 0 0 {name=M8 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 790 0 0 {name=l_XM8_d lab=rn2}
-C {devices/lab_pin.sym} 380 760 0 1 {name=l_XM8_g lab=phi1b}
-C {devices/lab_pin.sym} 420 730 0 0 {name=l_XM8_s lab=vbp}
+C {devices/lab_pin.sym} 380 760 0 1 {name=l_XM8_g lab=phi2b}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l_XM8_s lab=vr}
 C {devices/lab_pin.sym} 420 760 0 0 {name=l_XM8_b lab=vdd}
 T {as XM2} 360 805 0 0 0.18 0.18 {}
-T {charge sharing in phi2} 0 1090 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1200 0 0 {name=M9 ng=1 m=1 w=2u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+T {charge sharing in phi1} 0 1090 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1200 0 0 {name=M9 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 1170 0 0 {name=l_XM9_d lab=rp1}
-C {devices/lab_pin.sym} 60 1200 0 1 {name=l_XM9_g lab=phi2}
+C {devices/lab_pin.sym} 60 1200 0 1 {name=l_XM9_g lab=phi1e}
 C {devices/lab_pin.sym} 100 1230 0 0 {name=l_XM9_s lab=outp}
 C {devices/lab_pin.sym} 100 1200 0 0 {name=l_XM9_b lab=vss}
-T {wide enough that its pole with the refresh capacitor stays above the common-mode crossover at slow_cold} 40 1245 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M10 ng=1 m=1 w=4u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+T {opens with phi1e, before the summing-node resets disturb the outputs} 40 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M10 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l_XM10_d lab=rp1}
-C {devices/lab_pin.sym} 380 1200 0 1 {name=l_XM10_g lab=phi2b}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l_XM10_g lab=phi1eb}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l_XM10_s lab=outp}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l_XM10_b lab=vdd}
-T {twice XM9} 360 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=M11 ng=1 m=1 w=2u l=0.13u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 1170 0 0 {name=l_XM11_d lab=rp2}
-C {devices/lab_pin.sym} 700 1200 0 1 {name=l_XM11_g lab=phi2}
-C {devices/lab_pin.sym} 740 1230 0 0 {name=l_XM11_s lab=cmc}
-C {devices/lab_pin.sym} 740 1200 0 0 {name=l_XM11_b lab=vss}
-T {as XM9} 680 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=M12 ng=1 m=1 w=4u l=0.13u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_XM12_d lab=rp2}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_XM12_g lab=phi2b}
-C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_XM12_s lab=cmc}
-C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_XM12_b lab=vdd}
-T {as XM10} 1000 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1200 0 0 {name=M13 ng=1 m=1 w=2u l=0.13u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1170 0 0 {name=l_XM13_d lab=rn1}
-C {devices/lab_pin.sym} 1340 1200 0 1 {name=l_XM13_g lab=phi2}
-C {devices/lab_pin.sym} 1380 1230 0 0 {name=l_XM13_s lab=outn}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l_XM13_b lab=vss}
-T {as XM9} 1320 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=M14 ng=1 m=1 w=4u l=0.13u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1230 0 0 {name=l_XM14_d lab=rn1}
-C {devices/lab_pin.sym} 1660 1200 0 1 {name=l_XM14_g lab=phi2b}
-C {devices/lab_pin.sym} 1700 1170 0 0 {name=l_XM14_s lab=outn}
-C {devices/lab_pin.sym} 1700 1200 0 0 {name=l_XM14_b lab=vdd}
-T {as XM10} 1640 1260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=M15 ng=1 m=1 w=2u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+T {twice XM9} 360 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=M13 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1170 0 0 {name=l_XM13_d lab=rn1}
+C {devices/lab_pin.sym} 700 1200 0 1 {name=l_XM13_g lab=phi1e}
+C {devices/lab_pin.sym} 740 1230 0 0 {name=l_XM13_s lab=outn}
+C {devices/lab_pin.sym} 740 1200 0 0 {name=l_XM13_b lab=vss}
+T {as XM9} 680 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=M14 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1230 0 0 {name=l_XM14_d lab=rn1}
+C {devices/lab_pin.sym} 1020 1200 0 1 {name=l_XM14_g lab=phi1eb}
+C {devices/lab_pin.sym} 1060 1170 0 0 {name=l_XM14_s lab=outn}
+C {devices/lab_pin.sym} 1060 1200 0 0 {name=l_XM14_b lab=vdd}
+T {as XM10} 1000 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1200 0 0 {name=M11 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1170 0 0 {name=l_XM11_d lab=rp2}
+C {devices/lab_pin.sym} 1340 1200 0 1 {name=l_XM11_g lab=phi1}
+C {devices/lab_pin.sym} 1380 1230 0 0 {name=l_XM11_s lab=cmc}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l_XM11_b lab=vss}
+T {the only switches on cmc, small for little charge injection, and opened after XM9} 1320 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=M12 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1230 0 0 {name=l_XM12_d lab=rp2}
+C {devices/lab_pin.sym} 1660 1200 0 1 {name=l_XM12_g lab=phi1b}
+C {devices/lab_pin.sym} 1700 1170 0 0 {name=l_XM12_s lab=cmc}
+C {devices/lab_pin.sym} 1700 1200 0 0 {name=l_XM12_b lab=vdd}
+T {as XM10} 1640 1245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1420 0 0 {name=M15 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 1390 0 0 {name=l_XM15_d lab=rn2}
-C {devices/lab_pin.sym} 60 1420 0 1 {name=l_XM15_g lab=phi2}
+C {devices/lab_pin.sym} 60 1420 0 1 {name=l_XM15_g lab=phi1}
 C {devices/lab_pin.sym} 100 1450 0 0 {name=l_XM15_s lab=cmc}
 C {devices/lab_pin.sym} 100 1420 0 0 {name=l_XM15_b lab=vss}
-T {as XM9} 40 1465 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1420 0 0 {name=M16 ng=1 m=1 w=4u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+T {as XM11} 40 1465 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1420 0 0 {name=M16 ng=1 m=1 w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1450 0 0 {name=l_XM16_d lab=rn2}
-C {devices/lab_pin.sym} 380 1420 0 1 {name=l_XM16_g lab=phi2b}
+C {devices/lab_pin.sym} 380 1420 0 1 {name=l_XM16_g lab=phi1b}
 C {devices/lab_pin.sym} 420 1390 0 0 {name=l_XM16_s lab=cmc}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l_XM16_b lab=vdd}
 T {as XM10} 360 1465 0 0 0.18 0.18 {}

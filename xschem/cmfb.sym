@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -140 -160 140 160 {}
+B 4 -140 -160 140 200 {}
 L 4 -160 -140 -140 -140 {}
 B 5 -162.5 -142.5 -157.5 -137.5 {name=vdd dir=inout}
 T {vdd} -135 -146 0 0 0.15 0.15 {}
@@ -57,4 +57,10 @@ L 4 -160 140 -140 140 {}
 B 5 -162.5 137.5 -157.5 142.5 {name=phi2b dir=in}
 T {phi2b} -135 134 0 0 0.15 0.15 {}
 T {@symname} -135 -180 0 0 0.2 0.2 {}
-T {@name} -135 165 0 0 0.2 0.2 {}
+L 4 -160 160 -140 160 {}
+B 5 -162.5 157.5 -157.5 162.5 {name=phi1e dir=in}
+T {phi1e} -135 154 0 0 0.15 0.15 {}
+L 4 -160 180 -140 180 {}
+B 5 -162.5 177.5 -157.5 182.5 {name=phi1eb dir=in}
+T {phi1eb} -135 174 0 0 0.15 0.15 {}
+T {@name} -135 205 0 0 0.2 0.2 {}

@@ -59,6 +59,8 @@ C {devices/lab_pin.sym} 1370 340 0 1 {name=l_Xcmfb_phi1 lab=phi1}
 C {devices/lab_pin.sym} 1370 360 0 1 {name=l_Xcmfb_phi1b lab=phi1b}
 C {devices/lab_pin.sym} 1370 380 0 1 {name=l_Xcmfb_phi2 lab=phi2}
 C {devices/lab_pin.sym} 1370 400 0 1 {name=l_Xcmfb_phi2b lab=phi2b}
+C {devices/lab_pin.sym} 1370 420 0 1 {name=l_Xcmfb_phi1e lab=phi1e}
+C {devices/lab_pin.sym} 1370 440 0 1 {name=l_Xcmfb_phi1eb lab=phi1eb}
 T {feedback capacitors} 0 870 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 80 980 0 0 {name=Cfp m=1 w=22.3u l=22.3u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 80 950 0 0 {name=l_XCfp_c0 lab=resp}
@@ -77,18 +79,18 @@ C {sg13g2_pr/cap_cmim.sym} 400 1420 0 0 {name=Csn m=1 w=8u l=8u model=cap_cmim s
 C {devices/lab_pin.sym} 400 1390 0 0 {name=l_XCsn_c0 lab=resn}
 C {devices/lab_pin.sym} 400 1450 0 0 {name=l_XCsn_c1 lab=cmc}
 T {as XCsp} 360 1465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1420 0 0 {name=Crp m=1 w=8u l=8u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1420 0 0 {name=Crp m=1 w=14u l=14u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 720 1390 0 0 {name=l_XCrp_c0 lab=rp1}
 C {devices/lab_pin.sym} 720 1450 0 0 {name=l_XCrp_c1 lab=rp2}
-T {equal to the sense capacitor, so an error halves each cycle} 680 1465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1420 0 0 {name=Crn m=1 w=8u l=8u model=cap_cmim spiceprefix=X}
+T {300 fF, three times the sense capacitor, so an error falls to a quarter each cycle} 680 1465 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1420 0 0 {name=Crn m=1 w=14u l=14u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1390 0 0 {name=l_XCrn_c0 lab=rn1}
 C {devices/lab_pin.sym} 1040 1450 0 0 {name=l_XCrn_c1 lab=rn2}
 T {as XCrp} 1000 1465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1420 0 0 {name=Ccm m=1 w=32u l=32u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 1420 0 0 {name=Ccm m=1 w=22u l=22u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1390 0 0 {name=l_XCcm_c0 lab=cmc}
 C {devices/lab_pin.sym} 1360 1450 0 0 {name=l_XCcm_c1 lab=vss}
-T {divides the sensed level, slowing the common-mode loop} 1320 1465 0 0 0.18 0.18 {}
+T {divides the sensed level, slowing the common-mode loop; smaller than before because the refresh capacitors no longer load cmc in phi2} 1320 1465 0 0 0.18 0.18 {}
 T {summing-node reset} 0 1750 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1860 0 0 {name=MRP ng=1 m=1 w=4u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 1830 0 0 {name=l_XMRP_d lab=sump}
