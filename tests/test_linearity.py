@@ -27,6 +27,13 @@ def test_fifth_order_term_and_calibration_bias():
     assert result.cal_bias_lsb > 0
 
 
+@pytest.mark.parametrize("a2", [0.5, -0.5])
+def test_second_order_term_keeps_its_sign(a2):
+    result = analyse(X, 4.0 * X + 4.0 * a2 * X**2 - 2.0 * X**3)
+    assert result.a2_rel == pytest.approx(a2, rel=1e-6)
+    assert result.a5_rel == pytest.approx(0.0, abs=1e-6)
+
+
 def test_departure_is_input_referred_in_millivolts():
     # one point off by 0.4 mV at the output of a gain of 4: about 0.1 mV at the input
     out = 4.0 * X
@@ -63,7 +70,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main([]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(figures) == {"fit_dev_mv", "a5_rel", "cal_bias_lsb", "gain"}
+    assert set(figures) == {"fit_dev_mv", "a2_rel", "a5_rel", "cal_bias_lsb", "gain"}
     assert float(figures["gain"]) == pytest.approx(4.0, rel=0.01)
 
 

@@ -3,8 +3,10 @@
 The deck writes one line per input level: the differential input x at the
 amplifier (V) and the residue resp - resn at the end of phi2 (V). We fit
 out = a0 + a1 x + a3 x^3 by least squares and report the largest departure
-from it referred to the input, the fifth-order term of a full fifth-order fit,
-and the calibration bias that term predicts at the residue edge.
+from it referred to the input, the second- and fifth-order terms of a full
+fifth-order fit, and the calibration bias the fifth-order term predicts at the
+residue edge. Mismatch makes the even orders that a gain-plus-cubic correction
+cannot remove.
 """
 
 import argparse
@@ -32,6 +34,7 @@ class MeasurementError(Exception):
 class Linearity:
     gain: float
     fit_dev_mv: float
+    a2_rel: float
     a5_rel: float
 
     @property
@@ -84,7 +87,8 @@ def analyse(x, out):
     # fifth order with all terms, so that even distortion does not leak into a5
     quintic = np.vander(x, 6, increasing=True)
     coefficients, *_ = np.linalg.lstsq(quintic, out, rcond=None)
-    return Linearity(gain=float(a1), fit_dev_mv=fit_dev_mv, a5_rel=float(coefficients[5] / coefficients[1]))
+    return Linearity(gain=float(a1), fit_dev_mv=fit_dev_mv, a2_rel=float(coefficients[2] / coefficients[1]),
+                     a5_rel=float(coefficients[5] / coefficients[1]))
 
 
 def main(argv=None):
@@ -98,6 +102,7 @@ def main(argv=None):
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     print(f"fit_dev_mv = {result.fit_dev_mv:.5f}")
+    print(f"a2_rel = {result.a2_rel:.5g}")
     print(f"a5_rel = {result.a5_rel:.5g}")
     print(f"cal_bias_lsb = {result.cal_bias_lsb:.5f}")
     print(f"gain = {result.gain:.6f}")

@@ -63,13 +63,11 @@ rt3 t3_src t3 100
 .ic v(xdut.xflash17.e13b)={vdd} v(xdut.xflash17.e14b)={vdd} v(xdut.xflash17.e15b)={vdd} v(xdut.xflash17.e16b)={vdd}
 
 * The CMFB sense node holds its level as charge and has no DC path, so no operating point can set the
-* output common mode: the operating point leaves it at a rail, and the refresh alone would take tens of
-* cycles to bring it back. The bench therefore starts with tstart of phi1, during which this source pulls
-* the sense node toward the level that an ideal refresh settles it to (sense - output common mode =
-* vbp - vcm). It is slow on purpose: a faster pull rings with the common-mode loop at slow. At tstart
-* it lets go, and the clock starts 20 ns later.
+* output common mode: the operating point leaves it at a rail, and the refresh alone would take several
+* cycles to bring it back. The bench therefore starts with tstart of phi1, during which this source
+* moves charge onto the sense node until the output common mode is vcm. It is slow on purpose: a faster
+* pull rings with the common-mode loop at slow. At tstart it lets go, and the clock starts 20 ns later.
 * It is zero in the operating point, so the operating point converges at every corner. The sense node
-* starts at vdd - 0.51 V, within 50 mV of vbp at every corner, so that little charge has to move.
+* starts at vdd - 0.51 V, within 50 mV of its level at every corner, so that little charge has to move.
 .ic v(xdut.xamp.cmc)={vdd-0.51}
-bstart xdut.xamp.cmc 0 i = (time > 1n && time < {tstart}) ?
-+ 0.5u*(v(xdut.xamp.cmc) - v(xdut.xamp.vbp) - 0.5*(v(resp) + v(resn)) + v(vcm)) : 0
+bstart 0 xdut.xamp.cmc i = (time > 1n && time < {tstart}) ? 0.5u*(0.5*(v(resp) + v(resn)) - v(vcm)) : 0
