@@ -13,12 +13,12 @@ set size(nout)     {3.5 1 2}    ;# XM12, XM13
 set size(pout)     {4 1 6}      ;# XM14, XM15
 set size(stageq)   {2 0.13 1}   ;# XM16
 # CMFB
-set size(cmctl)    {4 1 3}      ;# XMC
+set size(cmctl)    {4 2 6}      ;# XMC
 set size(cmload)   {2 1 3}      ;# XMD
-set size(refn)     {0.5 0.13 1} ;# XM1, XM3, XM5, XM7
-set size(refp)     {1 0.13 1}   ;# XM2, XM4, XM6, XM8
-set size(sharen)   {2 0.13 1}   ;# XM9, XM11, XM13, XM15
-set size(sharep)   {4 0.13 1}   ;# XM10, XM12, XM14, XM16
+set size(repn)     {1.9 1 1}    ;# XMBN
+set size(repp)     {4 2 2}      ;# XMBP
+set size(switchn)  {0.5 0.13 1} ;# XM1, XM3, XM5, XM7, XM9, XM11, XM13, XM15
+set size(switchp)  {1 0.13 1}   ;# XM2, XM4, XM6, XM8, XM10, XM12, XM14, XM16
 # resets and equaliser
 set size(rsum)     {4 0.13 1}   ;# XMRP, XMRN
 set size(rdiff)    {6 0.13 2}   ;# XMRD, drawn as two halves
@@ -42,8 +42,10 @@ set rsize(pcg)     {0.5 24}     ;# bias XR4
 # capacitors: w, l
 set csize(cf)      {22.3 22.3}  ;# XCfp, XCfn
 set csize(cmiller) {21.6 21.6}  ;# ota XC1, XC2
-set csize(csense)  {8 8}        ;# XCsp, XCsn, XCrp, XCrn
-set csize(cdiv)    {32 32}      ;# XCcm
+set csize(csense)  {8 8}        ;# XCsp, XCsn
+set csize(crefresh) {14 14}     ;# XCrp, XCrn
+set csize(cdiv)    {22 22}      ;# XCcm
+set csize(creplica) {10 10}     ;# XCvr
 set csize(cicm)    {20 20}      ;# bias XC1
 
 # routing grid
@@ -401,6 +403,7 @@ mos M9   nmos nload    vbn  sp   vss
 mos M8   nmos nload    vbn  sn   vss
 mos M10  nmos ncm      cmn  sn   vss
 mos cMD  nmos cmload   cmn  cmn  vss
+mos cMBN nmos repn     cmn  vr   vss
 
 # row 2: bias PMOS, OTA cascodes and output NMOS, CMFB NMOS switches
 mos bM3  pmos bunit    vbp  g1   vdd  d down s up
@@ -409,6 +412,7 @@ mos bM8  pmos bunit    vbp  vbnc vdd  d down s up
 mos bM10 pmos bunit    vbp  vbn  vdd  d down s up
 mos bM12 pmos bunit    vbp  vicm vdd  d down s up
 mos bM5  pmos bpullup  vss  st   vdd  d down s up polycov 90
+mos cMBP pmos repp     vr   vr   vdd  d down s up
 mos M12  nmos nout     xp   otap vss
 mos M7   nmos ncasc    vbnc xp   sp
 mos M16  nmos stageq   phi1 xp   xn   d up s up
@@ -416,11 +420,9 @@ mos M6   nmos ncasc    vbnc xn   sn
 mos M13  nmos nout     xn   otan vss
 mos MEN  nmos eqn      phi1 resp resn d up s up
 foreach {inst gate drain source} {
-    cM1 phi1 rp1 vcm  cM3 phi1 rp2 vbp  cM5 phi1 rn1 vcm  cM7 phi1 rn2 vbp
-} { mos $inst nmos refn $gate $drain $source d up s up }
-foreach {inst gate drain source} {
-    cM9 phi2 rp1 resp  cM11 phi2 rp2 cmc  cM13 phi2 rn1 resn  cM15 phi2 rn2 cmc
-} { mos $inst nmos sharen $gate $drain $source d up s up }
+    cM1 phi2 rp1 vcm  cM3 phi2 rp2 vr  cM5 phi2 rn1 vcm  cM7 phi2 rn2 vr
+    cM9 phi1e rp1 resp  cM11 phi1 rp2 cmc  cM13 phi1e rn1 resn  cM15 phi1 rn2 cmc
+} { mos $inst nmos switchn $gate $drain $source d up s up }
 
 # row 3: OTA PMOS, CMFB control and PMOS switches, output equaliser
 mos M14  pmos pout     vbp  otap vdd  d down s up
@@ -431,11 +433,9 @@ mos M15  pmos pout     vbp  otan vdd  d down s up
 mos cMC  pmos cmctl    cmc  cmn  vdd  d down s down
 mos MEP  pmos eqp      phi1b resp resn d down s down
 foreach {inst gate drain source} {
-    cM2 phi1b rp1 vcm  cM4 phi1b rp2 vbp  cM6 phi1b rn1 vcm  cM8 phi1b rn2 vbp
-} { mos $inst pmos refp $gate $drain $source d down s down }
-foreach {inst gate drain source} {
-    cM10 phi2b rp1 resp  cM12 phi2b rp2 cmc  cM14 phi2b rn1 resn  cM16 phi2b rn2 cmc
-} { mos $inst pmos sharep $gate $drain $source d down s down }
+    cM2 phi2b rp1 vcm  cM4 phi2b rp2 vr  cM6 phi2b rn1 vcm  cM8 phi2b rn2 vr
+    cM10 phi1eb rp1 resp  cM12 phi1b rp2 cmc  cM14 phi1eb rn1 resn  cM16 phi1b rn2 cmc
+} { mos $inst pmos switchp $gate $drain $source d down s down }
 
 # row 4: input pair in its own well as common centroid ABBAABBA between dummies, Miller resistors, summing-node resets
 set pair {}
@@ -459,14 +459,15 @@ mos MRN  nmos rsum     phi1e sumn vicm d up s up
 
 # row 5: capacitors
 cap bC1 cicm     vicm vss
-cap Crp csense   rp1  rp2
+cap cCvr creplica vr  vss
+cap Crp crefresh rp1  rp2
 cap Csp csense   resp cmc
 cap C1  cmiller  mp   otap
 cap Cfp cf       resp sump
 cap Cfn cf       resn sumn
 cap C2  cmiller  mn   otan
 cap Csn csense   resn cmc
-cap Crn csense   rn1  rn2
+cap Crn crefresh rn1  rn2
 cap Ccm cdiv     cmc  vss
 
 # nets each channel must carry, from below (stubs going up) and from above
@@ -525,12 +526,12 @@ proc order {name} {
 }
 
 # rows from the bottom: name, left, centre, right, channel above, channel below
-set biasp {bM3 bM4 bM8 bM10 bM12 bM5}
+set biasp {bM3 bM4 bM8 bM10 bM12 bM5 cMBP}
 set rows [list \
     [list resA {} {bR3} {} ch0 {}] \
     [list resB {} {bR2 bR4 bR1} {} ch0 {}] \
-    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11} {M11 M9 M8 M10} {cMD} ch1 ch0] \
-    [list row2 [concat $biasp 3.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} {cM5 cM7 cM13 cM15 MEN} ch2 ch1] \
+    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11} {M11 M9 M8 M10} {cMD cMBN} ch1 ch0] \
+    [list row2 [concat $biasp 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} {cM5 cM7 cM13 cM15 MEN} ch2 ch1] \
     [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {cM6 cM8 cM14 cM16 MEP cMC} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
     [list caps {Crp Csp C1} {Cfp Cfn} {C2 Csn Crn} {} ch4]]
@@ -542,6 +543,7 @@ foreach r $rows {
 # The two capacitors with a ground bottom plate lie over the bias and CMFB devices, which they shield.
 need ch1 vicm above
 need ch1 vss above
+need ch1 vr above
 need ch2 cmc above
 need ch2 vss above
 
@@ -574,12 +576,14 @@ set spines {
     rn1  37.5  {ch2 ch4}
     rn2  39    {ch2 ch4}
     cmc  41    {ch2 ch3 ch4}
+    vr   -48   {ch1 ch2}
+    phi1e -51  {ch2 ch4}
 }
 foreach {net x names} $spines {
     foreach name $names { need $name $net spine }
 }
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
-set prefer(ch2) {vbp vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
+set prefer(ch2) {vbp vr vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
 set prefer(ch3) {tail dn dp}
 # the summing nodes lie between ground and vicm tracks, five tracks from the reset clock
 set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp cmc otap resn otan rn1 rn2}
@@ -602,11 +606,13 @@ foreach r $rows {
 
 set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
 place bC1 [lindex [bbox Crp] 0] [expr {$ytop + 3.2}]
+place cCvr [expr {[lindex [bbox bC1] 2] + 2.0}] [expr {$ytop + 3.2}]
 set ytop [track_y ch2 [lindex $chanlist(ch2) end]]
 place Ccm [expr {[lindex [bbox Crn] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
 
 # wiring of every device
 wire_cap bC1 ch1
+wire_cap cCvr ch1
 wire_cap Ccm ch2
 foreach r $rows {
     lassign $r name left centre right up down
@@ -658,20 +664,17 @@ if {[clashes]} { error "stubs of different nets touch" }
 foreach {net x names} $spines { spine $net $x $names }
 tracks
 
-# ports on their metal3 tracks; phi1eb has no load inside the block
+# ports on their metal3 tracks
 foreach {net name} {
     vdd ch2  vss ch0  vcm ch2  sump ch4  sumn ch4  otap ch4  otan ch4  resp ch4  resn ch4
-    phi1 ch2  phi1b ch3  phi1e ch4  phi2 ch2  phi2b ch3
+    phi1 ch2  phi1b ch3  phi1e ch4  phi1eb ch3  phi2 ch2  phi2b ch3
 } {
     set xs [lsort -real $reach($name,$net)]
     pin $net metal3 [expr {[lindex $xs 0] - 0.2}] [track_y $name $net]
 }
-set yt [track_y ch4 phi1e]
-set xs [lsort -real $reach(ch4,phi1e)]
-set xe [expr {[lindex $xs end] + 2.0}]
-rect metal3 $xe [expr {$yt - $half}] [expr {$xe + 1.0}] [expr {$yt + $half}]
-pin phi1eb metal3 [expr {$xe + 0.5}] $yt
 
+foreach inst {bC1 cCvr Crp Csp C1 Cfp Cfn C2 Csn Crn Ccm cMBN cMBP cMC MRP R1 cM9 cM13} { puts "BBOX $inst [bbox $inst]" }
+foreach n {ch0 ch1 ch2 ch3 ch4} { puts "CHAN $n $chanlist($n)" }
 # output
 select top cell
 drc on
