@@ -673,8 +673,6 @@ foreach {net name} {
     pin $net metal3 [expr {[lindex $xs 0] - 0.2}] [track_y $name $net]
 }
 
-foreach inst {bC1 cCvr Crp Csp C1 Cfp Cfn C2 Csn Crn Ccm cMBN cMBP cMC MRP R1 cM9 cM13} { puts "BBOX $inst [bbox $inst]" }
-foreach n {ch0 ch1 ch2 ch3 ch4} { puts "CHAN $n $chanlist($n)" }
 # output
 select top cell
 drc on
