@@ -41,7 +41,15 @@ stage1: setup netlists
 
 # layout of ra, drawn by Magic; KLayout then adds the EXTBlock layer that Magic leaves out of rppd
 .PHONY: layout
-layout: build/layout/ra.gds
+layout: build/layout/ra.gds build/layout/loads/ref_ladder.spice build/layout/loads/strongarm.spice
+
+# undrawn cells that ra_loop loads the drawn ra with, netlisted as subcircuits for signoff/ra.toml
+build/layout/loads/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/layout/loads $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/layout/loads -N $*.spice $<
+	@grep -q 'IS MISSING' $@ && { echo "$@: a symbol is missing"; rm -f $@; exit 1; } || true
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 build/layout/ra.gds: layout/ra.tcl layout/extblock.py
 	@mkdir -p build/layout
