@@ -390,7 +390,7 @@ res bR2 casc vbnc nd
 res bR4 pcg vpc vss
 res bR1 core sr vss
 
-# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB load
+# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB load and replica
 mos bM1  nmos bunit    g1   g1   vss
 mos bM2  nmos bcore    g1   d2   sr
 mos bM13 nmos bcasc    vbnc vbp  d2  d down s up
@@ -405,7 +405,7 @@ mos M10  nmos ncm      cmn  sn   vss
 mos cMD  nmos cmload   cmn  cmn  vss
 mos cMBN nmos repn     cmn  vr   vss
 
-# row 2: bias PMOS, OTA cascodes and output NMOS, CMFB NMOS switches
+# row 2: bias PMOS and replica load, OTA cascodes and output NMOS, CMFB NMOS switches
 mos bM3  pmos bunit    vbp  g1   vdd  d down s up
 mos bM4  pmos bunit    vbp  vbp  vdd  d down s up
 mos bM8  pmos bunit    vbp  vbnc vdd  d down s up
@@ -540,7 +540,7 @@ foreach r $rows {
     lassign $r name left centre right up down
     foreach inst [devices $left $centre $right] { plan $inst $up $down }
 }
-# The two capacitors with a ground bottom plate lie over the bias and CMFB devices, which they shield.
+# The capacitors with a ground bottom plate (bC1, cCvr, Ccm) lie over the bias and CMFB devices, which they shield.
 need ch1 vicm above
 need ch1 vss above
 need ch1 vr above
@@ -577,6 +577,10 @@ set spines {
     rn2  39    {ch2 ch4}
     cmc  41    {ch2 ch3 ch4}
     vr   -48   {ch1 ch2}
+}
+# The share clock phi1e climbs at the far left, under the ground plate of cCvr, to stay clear of the
+# input pair and the summing nodes.
+append spines {
     phi1e -51  {ch2 ch4}
 }
 foreach {net x names} $spines {
