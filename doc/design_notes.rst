@@ -51,6 +51,44 @@ A failed measure voided the start-up run
    ``meas ... cross=last`` fails when the current never overshoots, and the run then
    counts as broken. The settling time is found from a vector expression instead.
 
+Flash17 kickback stored by the CMFB
+   In the clocked stage the output common mode at the end of phi2 sat 20 mV above vcm
+   at tt and 50 mV above at fast_hot, although an operating point with the refresh
+   relation imposed gave a few millivolts. The flash17 latch fires 1.5 ns before phi2
+   ends and pulls the output common mode down by about 25 mV just as the sharing
+   switches opened, so the refresh stored that level. The refresh capacitors now share
+   in phi1 and are reset in phi2, with the output side opening on phi1e before the
+   sense side, and the PMOS-heavy 2u/4u switches on the sense node are small balanced
+   gates.
+
+CMFB balance point away from vbp
+   The sense-node level at which the OTA balances moved from vbp - 4 mV at tt to
+   vbp + 22 mV at fast_hot, and that offset reached the output common mode one to one.
+   The refresh reference is now a replica (a third of the control load driving a
+   diode-connected copy of two control fingers), so it follows the balance point over
+   the corners. The refresh capacitors are three times the sense capacitors, so an
+   error falls to a quarter each cycle. The clocked error (``cm_error_mv`` of
+   ``ra_linearity``) is 2.9 to 7.6 mV over the corners, against a 5 mV target.
+
+Flash17 load costs common-mode margin
+   The real flash17 on resp and resn, in place of a 60 fF estimate, took about 2 degrees
+   from both margins and left the common-mode margin at 63.6 degrees at slow_cold. The
+   CMFB redesign above brought it back to 70 degrees.
+
+Gain drift at fast_hot
+   The DC loop gain is 45 dB at fast_hot against 56 to 59 dB elsewhere, so the
+   closed-loop gain there is 0.37% below its value at 27 C and 1.2 V, against the 0.2%
+   target. Not fixed: it needs more OTA gain at high temperature and low supply.
+
+Noise against power
+   ``ra_noise`` gives 117 to 155 uV rms input-referred over the corners (135 uV at tt),
+   against a 70 uV budget at 105 C. Noise goes as kT/(beta Cc) with the first-stage gm
+   scaled to Cc, so halving it needs about four times the first-stage current. Scaling
+   the first stage and Cc by 4 gave 87 uV at slow and 93 uV at fast_hot for 0.47 mW
+   of whole-stage power, and 70 uV at fast_hot needs about 0.8 mW. The first stage was
+   kept at its size, which meets the 58 dB row in the plan's budget and leaves the
+   60 dB stretch open.
+
 Comparator and ladder
 ---------------------
 
@@ -108,8 +146,9 @@ Output common mode held off by the CMFB
    with a tap, because the low device of each pair is off there, so their thresholds
    moved by twice that and the calibration levels of +-450 mV landed one code off. The
    loads now take six sevenths from the CMFB, through a control stage of three units,
-   and the fixed part is sized to centre the error. It is now between -12 and +10 mV
-   over the corners. The larger loop needed a larger divider capacitor and wider
+   and the fixed part is sized to centre the error. An operating point with the
+   refresh relation imposed then gave -12 to +10 mV over the corners, but the clocked
+   stage showed more (see the notes on the CMFB above). The larger loop needed a larger divider capacitor and wider
    sharing switches to keep the common-mode phase margin above 65 degrees.
 
 Flash17 kicked the residue it was deciding
@@ -140,6 +179,32 @@ Whole stage did not find its operating point at slow_cold
    1 TOhm to ground (rshunt), and holds the CMFB sense node at the level that its
    refresh settles to, at t = 0 only.
 
+Time-zero source stalled the operating point
+   The CMFB sense node was tied to its refreshed level by a current source active at
+   t = 0 only. That closed the common-mode loop at DC, and with it gmin and source
+   stepping failed at fast and fast_hot, so ngspice fell back to a transient operating
+   point that took about 19 minutes, and stage1 at fast did not finish in 90 minutes.
+   The operating point is now taken with the loop open: every comparator's SR latch
+   starts reset by initial condition, and the sense node starts near its level. The
+   bench then holds phi1 for 2 us while a weak source moves charge onto the sense node
+   until the output common mode is vcm, and lets go before the clock starts. Every
+   corner now converges by dynamic gmin stepping in seconds.
+
+Start-up source rang at slow
+   A 2 uS pull on the sense node, released after 500 ns, rang with the common-mode loop
+   at slow and left the output common mode at 0.26 V when the clock started, so the
+   first scored sample read two flash17 codes off. The pull is 0.5 uS over 2 us now,
+   and two warm-up cycles are left unscored.
+
+Outermost flash17 thresholds follow the output common mode
+   The flash17 comparators have one shared tail for the signal pair and the reference
+   pair, so a difference between the residue's common mode and the ladder's 0.6 V
+   moves their thresholds. At fast_hot a 20 mV shift moved the outermost threshold by
+   more than 40 mV and the centre one by 4 mV (trip-point search of ``cmp_offset17``
+   with the input common mode moved), which is why 50 mV of common-mode error there
+   gave wrong codes. The residue amplifier now holds its output common mode within
+   about 8 mV (see the CMFB notes).
+
 Flow
 ----
 
@@ -153,3 +218,36 @@ Whole-circuit run limited by its print step
    step two whole-circuit cycles took 313 s at tt, with a 5 ns step 209 to 223 s
    (the cells were still changing between those runs). The edges still get the small
    steps they need, and the conversion script reads the simulator's own points.
+
+Supplies shorted after the gate symbols shrank
+   When the merged gate symbols moved their pins, a vdd label in ``clockgen`` landed on
+   the point of a vss label and joined the supplies. xschem exits with 10, so
+   ``make netlists`` failed. The row was moved, and every symbol change is followed by
+   a netlist comparison.
+
+Rotated transistors netlisted with swapped pins
+   xschem mirrors before it rotates, so the first drawing of the latch had its gate,
+   source and drain swapped. Rotated devices are checked in the netlist.
+
+OTA outputs lost their names
+   The wire-load capacitors on the OTA outputs carried the outp and outn labels. When
+   they were removed for the drawn ``ra``, the outputs netlisted as net1 and net2
+   (xschem exits with 10). The labels sit on the drains now.
+
+Comparisons inside ngspice's let
+   ``<`` and ``>`` inside ``let`` are file redirections in nutmeg, so the first drift run
+   wrote files named after numbers and printed nothing. The decks use ``lt`` and ``gt``.
+
+No noise data with a save line
+   A ``.save`` line in the deck blocks the output of ``.noise``, so ``ra_noise`` has
+   none. Its DC paths are transconductors wired as 100 MOhm resistors, because real
+   resistors of that size would add their own noise to the summing nodes.
+
+Layout of ra
+   The cap_cmim generator clamps w and l at 30 um, so the 32 um divider capacitor was
+   painted by hand. A via4 on the MIM bottom plate inside the MIM area broke MIM.i, so
+   the tab sits outside. Magic writes rppd without EXTBlock and LVS then saw no
+   resistors, so ``layout/extblock.py`` adds the layer. Stubs from two device rows met
+   in one channel, so tracks are ordered by row and the script stops on any clash.
+   The summing-node tracks first coupled 6 fF to a CMFB refresh node on one side only,
+   and they now lie between the vss and vicm tracks.
