@@ -8,7 +8,8 @@ No circuit was simulated in the review. The plan was fixed before any circuit wa
 drawn, and every finding below carries the test or run that covers it. Findings whose
 part is not built yet stand in ``signoff/pending`` until that part exists.
 
-A second reading of the plan later added finding S1.
+A second reading of the plan later added finding S1. A review of the first landing,
+which ran every block on transistors, added findings R11 to R17.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +119,66 @@ A second reading of the plan later added finding S1.
        the estimator's words become outputs that the microcontroller stores.
      - Not built yet (the logic is pending). Its bench must calibrate, reset, apply
        the saved words and convert without the estimator.
+   * - R11
+     - At fast_hot three of four calibration cycles and two normal samples came out
+       one flash17 code off (conversion error 1.04 LSB6). The output common mode at
+       the end of phi2 sat 40 to 50 mV above vcm, and the flash17 comparators share
+       one tail between the residue pair and the ladder pair, so their outer
+       thresholds moved by more than 2 mV for each millivolt.
+     - serious
+     - The CMFB refresh shares in phi1, away from the flash17 kickback, against a
+       replica of the OTA's balance point, with refresh capacitors three times the
+       sense capacitors. The clocked common-mode error is now 3 to 8 mV.
+     - ``stage1`` at fast_hot in CI, and ``ra_linearity`` printing ``cm_error_mv``
+       at every corner.
+   * - R12
+     - At slow one sample came out one flash17 code low (1.07 LSB6). The output
+       common mode was 25 mV high there, and with the new start the first samples
+       also read a common mode still settling from the operating point.
+     - serious
+     - The CMFB fix of R11, a slow start-up source that holds the output common mode
+       at vcm before the clock starts, and two unscored warm-up cycles.
+     - ``stage1`` at slow in CI.
+   * - R13
+     - stage1 at fast did not finish in 90 minutes. A current source active at t = 0
+       closed the common-mode loop at DC, gmin and source stepping failed, and ngspice
+       fell back to a transient operating point of about 19 minutes.
+     - serious
+     - The operating point is taken with the loop open (initial conditions on the
+       comparators' SR latches and the CMFB sense node), and the bench holds phi1 for
+       2 us while a weak source settles the common mode. Every corner converges by
+       gmin stepping in seconds.
+     - ``stage1`` at all five corners in CI, with each bench's time printed by
+       ``make test``.
+   * - R14
+     - The xschem schematics were written from SPICE cell sources by a generator, so
+       every leaf cell had two sources, and two families of identical gates existed.
+     - minor
+     - The schematics are the only sources, with each device's reason beside it. The
+       generator and the SPICE sources are gone, and the gates are one set named by
+       function and drive.
+     - ``tests/test_schematics.py`` checks each netlist's ports against its symbol.
+       The netlists were compared device by device before and after.
+   * - R15
+     - ``ra_loop`` ran on a copy of ra's top level, so it could not run on the
+       extracted netlist, and it loaded the residue with a 60 fF estimate.
+     - serious
+     - ra brings the OTA outputs out as ports (otap, otan) beside resp and resn, and
+       the stage joins them. ``ra_loop`` probes the cell itself between them, loaded
+       with the real flash17.
+     - ``ra_loop`` on the extracted ra in ``signoff/viepipe.toml`` and
+       ``signoff/ra.toml``, at every corner.
+   * - R16
+     - Amplifier noise was known only from a .noise run outside the benches (about
+       140 uV against a 70 uV budget).
+     - minor
+     - ``ra_noise`` integrates the .noise of ra in phi2 with its capacitors and
+       loads and refers it to the stage input. Meeting 70 uV needs about 0.8 mW of
+       stage power, so the first stage was kept and the trade recorded.
+     - ``ra_noise`` at every corner in CI. The 70 uV target stays open in
+       ``signoff/pending``.
+   * - R17
+     - The flash17 offset record (7.4 mV) predated the comparator gate resistors.
+     - minor
+     - Run again.
+     - ``cmp_offset17`` with 30 samples at tt, recorded in the datasheet.

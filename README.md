@@ -43,7 +43,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the 
 | command | what it does |
 |---|---|
 | `make stage1` | the main job: installs the Python packages, netlists the schematics and runs the whole stage on transistors at the typical corner, printing its conversion error and power |
-| `make test` | installs the same, runs the Python tests, then `signoff run signoff/viepipe.toml` over every corner, and prints the open items |
+| `make test` | installs the same, draws `ra`, runs the Python tests, then `signoff run` on each configuration in `signoff/` (`viepipe.toml` over every corner, `ra.toml` with DRC, LVS and the planted faults), and prints each bench's run time and the open items |
+| `make layout` | draws `ra` with Magic into `build/layout/ra.gds` |
+| `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, and the design-review records |
 
 `bash .ci/run` does what CI does: `make setup` and `make test` with an empty home folder.
 
@@ -53,9 +55,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the 
 |---|---|
 | `xschem/` | the leaf cells: xschem schematics, edited as the source, with the reason for each size beside the device, and their symbols; `make netlists` writes `build/xschem/CELL.spice` |
 | `spice/` | hand-written levels above the cells: `flash9`, `flash17`, `dac33`, `stage1` |
+| `layout/` | `ra.tcl`, the Magic script that draws the residue amplifier, and two small KLayout scripts (EXTBlock layer on the resistors, picture) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the recorded runs in `benches/records.toml` |
 | `viepipe/` | measurements that run after a bench (conversion error, linearity fit), with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (`viepipe.toml` for the stage, `ra.toml` for the drawn residue amplifier), the locked limits and the list of open items |
+| `tests/` | tests of the measurements and netlists; `tests/faults/` holds the planted faults, patches that sign-off applies to a copy |
 | `doc/` | datasheet, design review and design notes |
 
 The logic cells are one set named by function and drive. The number after the name is the drive in units of the smallest inverter (0.3 um NMOS), rounded to a power of two. Every device in them has l = 0.13 um.
