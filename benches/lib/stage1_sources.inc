@@ -65,9 +65,11 @@ rt3 t3_src t3 100
 * The CMFB sense node holds its level as charge and has no DC path, so no operating point can set the
 * output common mode: the operating point leaves it at a rail, and the refresh alone would take several
 * cycles to bring it back. The bench therefore starts with tstart of phi1, during which this source
-* moves charge onto the sense node until the output common mode is vcm. It is slow on purpose: a faster
-* pull rings with the common-mode loop at slow. At tstart it lets go, and the clock starts 20 ns later.
+* moves charge onto the sense node until the output common mode is vcm. The common-mode loop holds the
+* sense node at its balance point, so the charge moves the outputs through the sense and refresh
+* capacitors (about 0.8 pF), a time constant of 0.3 us. At tstart it lets go, and the clock starts 20 ns
+* later.
 * It is zero in the operating point, so the operating point converges at every corner. The sense node
-* starts at vdd - 0.51 V, within 50 mV of its level at every corner, so that little charge has to move.
+* starts at vdd - 0.51 V, near its balance point at every corner.
 .ic v(xdut.xamp.cmc)={vdd-0.51}
-bstart 0 xdut.xamp.cmc i = (time > 1n && time < {tstart}) ? 0.5u*(0.5*(v(resp) + v(resn)) - v(vcm)) : 0
+bstart 0 xdut.xamp.cmc i = (time > 1n && time < {tstart}) ? 2.5u*(0.5*(v(resp) + v(resn)) - v(vcm)) : 0
