@@ -29,6 +29,11 @@ xdac vdd vss sump sumn vrefp vrefn vcm
 + lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 lo11 lo12 lo13 dac33
 
 * residue amplifier
+* Wiring estimates of the nets that join it to the DAC, the sampling capacitors and flash17.
+cwsp sump vss 20f
+cwsn sumn vss 20f
+cwrp resp vss 30f
+cwrn resn vss 30f
 xamp vdd vss vcm sump sumn resp resn resp resn phi1 phi1b phi1e phi1eb phi2 phi2b ra
 
 * back-end flash on the residue
