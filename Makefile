@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists crossings mismatch stage1 test pytest signoff pending times records race timing metastable decision clean
+.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -79,6 +79,17 @@ times:
 	@find build/signoff/*/spec -name run.log | sort | while read log; do \
 	    folder=$$(dirname $$log); \
 	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
+
+# datasheet plots of ra at tt (residue transfer of the schematic, loop gain of the schematic and the
+# extracted layout); matplotlib is needed for these alone
+plots: setup netlists layout
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --out build/plots/schematic
+	signoff sim signoff/ra.toml ra_loop --corner tt --out build/plots/extracted
+	$(PYTHON) doc/plots.py \
+	    --residue "schematic, tt" build/plots/schematic/spec/ra_linearity/tt/ra_linearity.txt \
+	    --loop "schematic, tt" build/plots/schematic/spec/ra_loop/tt/ra_loop.txt \
+	    --loop "extracted, tt" build/plots/extracted/spec/ra_loop/tt/ra_loop.txt
 
 # runs recorded once outside CI, for the design review and the datasheet
 RECORDS := benches/records.toml

@@ -108,6 +108,11 @@ let dm_ph = 180/pi*cph(t_dm)
 let cm_db = db(t_cm)
 let cm_ph = 180/pi*cph(t_cm)
 
+* loop gains for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ra_loop.txt dm_db dm_ph cm_db cm_ph
+
 * crossover and margin of each loop; a sentinel shows a measure that failed
 let ugf = -1
 let ugf_cm = -1
