@@ -7,9 +7,12 @@ a 9-level flash of StrongARM comparators decides on the live input at the same
 instant, and a 33-level cap_cmim DAC subtracts its code from the sampled charge. A
 two-stage Miller OTA with switched-capacitor CMFB amplifies the residue by 4 onto
 0.75 pF feedback capacitors, and a 17-level flash of the same comparator digitises it.
-Every figure here comes from the schematic netlists (xschem, kit models, estimated
-wire loads) simulated in ngspice through ``signoff sim``. Nothing has been drawn or
-extracted yet, and the model and the logic are not built.
+
+The residue amplifier ``ra`` is drawn in Magic and signed off on its own
+(``signoff/ra.toml``: DRC, LVS and its loop on the extracted netlist). The whole stage
+is still simulated with the schematic of ``ra``, because the extracted netlist holds the
+output common mode too far from vcm for flash17 (see `Layout of the residue
+amplifier`_). The model and the logic are not built yet.
 
 Corners
 -------
@@ -21,6 +24,7 @@ tt         tt       1.2 V   27 C   typical
 slow       ss       1.08 V  105 C  wcs
 slow_cold  ss       1.08 V  -40 C  wcs
 fast       ff       1.32 V  -40 C  bcs
+fast_hot   ff       1.08 V  105 C  bcs
 =========  =======  ======  =====  =========
 
 Ports
@@ -48,64 +52,112 @@ The stage converts as ``vin = (4 p + S - 16) delta/4 + (q - 8) delta/8`` with
 delta = 150 mV, p the number of d1 bits set, q the number of d2 bits set and
 S = t1 + t2 + t3 in calibration (0 in normal mode).
 
+Inside the stage, ``ra`` brings its OTA outputs out as ``otap`` and ``otan`` beside
+``resp`` and ``resn`` (the feedback capacitors, the CMFB and the output equaliser).
+The stage joins them, and the loop-gain bench breaks the loop there.
+
+Start-up of the benches
+-----------------------
+
+The CMFB holds its sense node as charge, so no DC operating point sets the output
+common mode. The whole-stage benches take the operating point with every comparator's
+SR latch reset by initial condition, hold phi1 for 2 us while a weak source moves
+charge onto the sense node until the output common mode is vcm, and then start the
+clock. Two cycles are left unscored. In a chip this is the settling after power-up,
+about five cycles with the refresh capacitors at three times the sense capacitors.
+
 Results
 -------
 
 .. |sim| replace:: ``signoff sim signoff/viepipe.toml``
 
-Whole stage, schematic, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at
-5/12 of the sample rate, then 4 calibration cycles with S = -3, -1, +1, +3):
+Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
+sample rate, then 4 calibration cycles with S = -3, -1, +1, +3), with the schematic of
+``ra``. The figures come from the clean-clone CI run described below the table.
 
-======================================  ======  ======  =========  ======  ============
-figure                                  tt      slow    slow_cold  fast    row
-======================================  ======  ======  =========  ======  ============
-conversion error, worst (LSB6)          0.53    1.07    0.77       n/r     <= 0.75 (tt)
-                                                                           <= 1.0
-conversion error, normal cycles (LSB6)  0.53    1.07    0.77       n/r  
-conversion error, calibration (LSB6)    0       0       0          n/r
-conversion error, rms (LSB6)            0.32    0.41    0.46       n/r
-power, supply and references (mW)       0.230   0.228   0.129      n/r     <= 0.8 (tt)
-======================================  ======  ======  =========  ======  ============
+=================================  =====  =====  =========  ====  ========  =================
+figure                             tt     slow   slow_cold  fast  fast_hot  row              
+=================================  =====  =====  =========  ====  ========  =================
+conversion error, worst (LSB6)     0.568  0.769  0.769      n/r   0.765     <= 0.75 (tt), 1.0
+conversion error, normal cycles    0.568  0.769  0.769      n/r   0.765                      
+conversion error, calibration      0.000  0.000  0.000      n/r   0.000                      
+conversion error, rms (LSB6)       0.334  0.467  0.492      n/r   0.454                      
+power, supply and references (mW)  0.236  0.234  0.132      n/r   0.324     <= 0.8 (tt)      
+=================================  =====  =====  =========  ====  ========  =================
 
-n/r: the fast run had not finished when this table was written (it runs in CI).
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
-quantisation gives 0.5. The run is ``signoff sim signoff/viepipe.toml stage1 --corner
-tt,slow,slow_cold,fast``. At slow one sample, 76 mV after a zero crossing of the
-input, came out one flash17 code low (1.07 LSB6); the other fifteen were within
-quantisation. At fast the operating point needs ngspice's transient start, because
-gmin and source stepping fail there, which adds about 19 minutes to the run.
+quantisation gives 0.5. The outer flash17 thresholds move with the difference between
+the residue's common mode and the ladder's, by more than 2 mV for each millivolt at
+fast_hot (``cmp_offset17`` with its input common mode moved by 20 mV), so the
+conversion error is most sensitive to the CMFB.
 
-Residue amplifier, schematic, |sim| ``ra_loop``, ``ra_startup`` and ``ra_linearity``
-at every corner:
+With the extracted ``ra`` in place of its schematic the whole stage misses the
+conversion rows: 1.047 LSB6 at tt and 1.046 at fast_hot (|sim| ``stage1 --corner
+tt,fast_hot`` on commit 1f084ca, where ``ra`` still had its layout key in that
+configuration). Both misses are one
+flash17 code on a sample whose residue lies midway between two thresholds, with the
+output common mode about 30 mV above vcm.
 
-====================================  =======  ======  =========  =======  ===========
-figure                                tt       slow    slow_cold  fast     row
-====================================  =======  ======  =========  =======  ===========
-phase margin, differential (deg)      78.8     79.3    83.0       79.0     >= 60
-phase margin, common mode (deg)       67.3     69.0    65.5       67.0     >= 60
-loop crossover (MHz)                  10.0     8.3     6.7        11.7
-DC loop gain (dB)                     58.7     56.0    58.0       58.4
-start-up, 1 us ramp (us)              0.14     0.77    0.27       0.12     <= 10
-start-up, 1 ms ramp (us)              0        0       0          0        <= 10
-bias current (uA)                     4.73     5.65    2.67       4.09     >= 1
-departure from gain + cubic (uV)      1.0      11.8    118.9      3.4      <= 600
-a5/a1 (1/V^4)                         -0.11    1.07    19.5       -0.31
-predicted calibration bias (LSB)      -0.0001  0.0014  0.025      -0.0004
-closed-loop gain                      4.0036   4.0028  4.0048     4.0014
-output common-mode error (mV)         -4.3     +10.3   -11.8      -6.9
-====================================  =======  ======  =========  =======  ===========
+Residue amplifier at every corner. Schematic figures (S) come from the same CI run.
+Extracted figures (X) of the loop come from that run's ``signoff run signoff/ra.toml``,
+and those of start-up, linearity and noise from ``signoff sim signoff/ra.toml`` with
+those benches added to that configuration for the run (``ra_noise`` is in it now;
+``ra_linearity`` takes about 25 minutes a corner extracted, so it is not). n/r means
+that the run had not finished when this table was written.
 
-A start-up time of 0 means that the bias current was already within 5% of its final
-value when the supply reached 90%. The design target of 0.1 mV departure at every
-corner is missed at slow_cold (119 uV), although the row holds with margin. The
-output common-mode error is the steady state of the CMFB's refresh, taken from an
-operating point of ``ra`` at each corner with the refresh relation imposed
-(``ra_cm`` in ``benches/records.toml``).
+===================================  ======  ======  =========  ====  ========  =============
+figure (S schematic, X extracted)    tt      slow    slow_cold  fast  fast_hot  row (target) 
+===================================  ======  ======  =========  ====  ========  =============
+phase margin, differential (deg) S   78.0    78.5    81.3       78.1  75.8      >= 60        
+phase margin, differential (deg) X   76.2    76.8    79.9       76.4  74.0                   
+phase margin, common mode (deg) S    67.0    69.6    70.1       66.4  67.4      >= 60        
+phase margin, common mode (deg) X    65.8    68.6    69.5       65.2  66.5                   
+loop crossover (MHz) S               10.0    8.3     6.8        11.6  12.2                   
+loop crossover (MHz) X               9.8     8.1     6.6        11.3  11.9                   
+DC loop gain (dB) S                  58.7    56.0    58.1       58.4  45.5      (46 at slow) 
+DC loop gain (dB) X                  57.5    55.1    57.0       57.3  45.5                   
+start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00  0.06      <= 10        
+start-up, 1 us ramp (us) X           n/r     n/r     n/r        n/r   n/r                    
+start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00  0.00      <= 10        
+start-up, 1 ms ramp (us) X           n/r     n/r     n/r        n/r   n/r                    
+bias current (uA) S                  4.73    5.65    2.67       4.09  7.98      >= 1         
+bias current (uA) X                  n/r     n/r     n/r        n/r   n/r                    
+departure from the fit (uV) S        0.1     5.5     19.5       n/r   n/r       <= 600 (100) 
+departure from the fit (uV) X        1.2     10.5    17.9       n/r   n/r                    
+closed-loop gain S                   4.0036  4.0029  4.0107     n/r   n/r                    
+closed-loop gain X                   3.9911  3.9915  3.9990     n/r   n/r                    
+gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     n/r   n/r       (0.2)        
+gain drift from 27 C, 1.2 V (%) X    +0.000  -0.042  +0.147     n/r   n/r                    
+output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6   5.8       (5)          
+output CM error, end of phi2 (mV) X  36.0    17.4    11.5       49.4  33.7                   
+noise, input-referred (uV rms) S     n/r     n/r     n/r        n/r   n/r       (70 at 105 C)
+noise, input-referred (uV rms) X     135     145     117        127   155                    
+===================================  ======  ======  =========  ====  ========  =============
 
-With the stage-2 stand-in taken out (``signoff sim benches/records.toml ra_loop
---at standin=0``) the differential margin is 86.9 degrees at tt and 86.7 at slow, and
-the common-mode margin 75.0 and 75.6, so stage 2's load costs about 8 degrees of
-differential and 6 to 8 degrees of common-mode margin.
+The loop gain of the CMFB is taken in phi2, where the refresh capacitors are
+disconnected from the sense node. The start-up time of 0 means that the bias current
+was already within 5% of its final value when the supply reached 90%. The noise is an
+estimate from ``.noise`` of ``ra`` held in phi2 with its capacitors and loads,
+integrated and referred to the stage input, because ngspice has no periodic noise
+analysis.
+
+The plan's targets that are missed are in ``signoff/pending``: noise (70 uV at 105 C,
+traded against power in the design notes), gain drift at fast_hot (0.2%) and the
+common-mode error (5 mV).
+
+.. image:: residue_transfer.png
+   :alt: residue transfer of ra at tt and its departure from the gain-plus-cubic fit,
+         schematic and extracted
+
+.. image:: loop_gain.png
+   :alt: differential and common-mode loop gain of ra at tt, schematic and extracted
+
+The plots are drawn by ``doc/plots.py``. The ones here come from |sim|
+``ra_linearity --corner tt`` with and without ``--schematic`` on commit 1f084ca (where
+``ra`` had its layout key), |sim| ``ra_loop --corner tt`` on commit 9edd28a and
+``signoff sim signoff/ra.toml ra_loop --corner tt``. ``make plots`` draws them again
+from the present configurations, without the extracted residue transfer, which needs
+``ra``'s layout key in ``signoff/viepipe.toml``.
 
 Comparators, schematic with the kit's mismatch models:
 
@@ -116,61 +168,112 @@ Comparators, schematic with the kit's mismatch models:
      - value
      - run
    * - offset sigma, outermost flash9 comparator (b1)
-     - 6.9 mV
-     - |sim| ``cmp_offset --corner tt``, 30 samples
+     - 5.5 mV
+     - |sim| ``cmp_offset``, 30 samples at tt (CI)
    * - offset sigma, centre flash9 comparator (b4)
-     - 5.2 mV
+     - 5.4 mV
      - same run
    * - offset sigma, outermost flash17 comparator (e1)
-     - 7.4 mV
-     - ``cmp_offset17`` in ``benches/records.toml``, 30 samples at tt, before the gate resistors
+     - 5.6 mV
+     - ``cmp_offset17`` in ``benches/records.toml``, 30 samples at tt
+   * - offset sigma, centre flash17 comparator (e8)
+     - 5.3 mV
+     - same run
    * - decision time at 1 mV overdrive
      - 3.42 ns
      - ``make decision`` (``cmp_decision`` at slow_cold)
    * - decision time at 10 uV overdrive
      - 4.84 ns
      - same run
-   * - decision at 1 uV overdrive
-     - the wrong way, a residual offset of about a microvolt
-     - same run
    * - supply current of one comparator at 2 MS/s
      - 0.25 uA
      - same run
 
-The flash17 figure was taken before the 50 kOhm gate resistors went in and has not
-been run again.
+Layout of the residue amplifier
+-------------------------------
+
+.. image:: ra_layout.png
+   :alt: layout of ra
+
+``layout/ra.tcl`` draws ``ra`` (OTA, CMFB, bias, summing-node and output resets, the
+two Cf and the CMFB capacitors) with the kit's Magic device generators, and places and
+wires them by hand in five device rows with metal3 channels between them. The input
+pair is a common centroid (ABBAABBA) between dummies in its own n-well. The load,
+mirror and cascode pairs, the two Cf, the Miller capacitors and the CMFB capacitors and
+switches are mirrored about the differential axis. The summing-node tracks lie between
+the vss and vicm tracks, five tracks from phi1e, and the other clocks run two rows
+away.
+
+=================================  ==========================================
+figure                             value (``signoff run signoff/ra.toml``)
+=================================  ==========================================
+size                               157.4 x 120.7 um (19003 um2)
+DRC, KLayout deck of the kit       0 errors
+LVS against the xschem netlist     match, 86 devices
+wiring capacitance                 842 fF
+summing nodes                      about 51 fF each, 22 fF of it between them
+=================================  ==========================================
+
+Extracted, ``ra`` keeps its phase margins and its linearity (table above), but its
+output common mode at the end of phi2 sits 36 mV above vcm at tt against 2.9 mV on the
+schematic, and its closed-loop gain is 3.991 against 4.004. The common-mode error is
+not found yet. It is what keeps the whole stage on the schematic of ``ra``.
+
+Crossings
+---------
+
+``make crossings`` ran every block's shortest benches once at ss with bcs passives
+(-40 C, 1.08 V) and at ff with wcs passives (105 C, 1.08 V), on the schematics.
+
+==========================  ==========================  ==========================
+figure                      ss, bcs, -40 C              ff, wcs, 105 C
+==========================  ==========================  ==========================
+phase margin, diff. / CM    80.1 / 67.9 deg             78.1 / 67.4 deg
+DC loop gain                57.7 dB                     45.0 dB
+start-up, 1 us ramp         0.05 us                     0.11 us
+bias current                3.49 uA                     6.10 uA
+departure from the fit      0.014 mV                    0.004 mV
+gain drift from 27 C, 1.2V  +0.12%                      -0.40%
+output common-mode error    4.9 mV                      3.3 mV
+comparator trip points      +0.47 / -0.47 mV            +0.16 / -0.78 mV
+decision at 1 mV            3.42 ns                     3.33 ns
+bootstrap sampling error    0.10 mV                     0.06 mV
+DAC                         operating point failed      d1 errors 0, plate settled
+==========================  ==========================  ==========================
+
+Every block met its rows at both crossings except the DAC bench at ss with bcs
+passives, which stopped in its transient operating point (timestep too small). It is
+listed in ``signoff/pending``.
 
 Records for the design review
 -----------------------------
 
 These runs are make targets outside CI (``benches/records.toml``). Each was run once on
-the schematic with the design as committed here.
+the schematic.
 
 R1, sequence edges against the residue (``make race``)
    stage1 at tt in calibration, every sequence bit toggling each cycle (S = -3, +3,
    -3, +3, -1, +1), with the bit edges at clk rise + 0, 1 and 3 ns. In all three runs
    the residue at the phi2e fall was within 0.1 uV of its level 2.5 ns earlier, and
-   every d2 code was the expected one (conversion error 0 in all six cycles).
+   every d2 code was the expected one (conversion error 0 in all six cycles). This run
+   predates the CMFB redesign and the new start of the benches.
 
 R4, stage-2 load on the loop (``signoff sim benches/records.toml ra_loop --at standin=0``)
-   See the residue amplifier table: the stand-in costs 8 degrees of differential and
-   about 8 degrees of common-mode margin at tt and slow, which leaves 79 and 67 to 69.
+   Before the CMFB redesign, the stand-in cost 8 degrees of differential and about 8
+   degrees of common-mode margin at tt and slow.
 
-R5, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples at tt)
-   Outermost flash17 7.4 mV (before the gate resistors), outermost flash9 6.9 mV,
-   centre flash9 5.2 mV. The outer comparators are about 1.35 to 1.45 times the
-   centre one, as the plan expected.
+R5 and R17, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples at tt)
+   Outermost flash17 5.6 mV and centre flash17 5.3 mV (with the gate resistors),
+   outermost flash9 and centre flash9 in the table above.
 
-R7, run time (``make timing``)
-   Two whole-stage cycles at slow_cold took 173 s of ngspice analysis (180 s elapsed)
-   for 1104 time points. A whole ``stage1`` run is 17 sampling instants (one warm-up,
-   12 normal, 4 calibration) and about 8.6 us of simulated time. The time of every
-   bench and corner of a ``signoff run`` is printed after it by ``make test``.
+R7, run time (``make timing`` and ``make test``)
+   Two whole-stage cycles at slow_cold took 173 s of ngspice analysis before the
+   redesign. The time of every bench and corner of a ``signoff run`` is printed after
+   it by ``make test``; stage1 is the longest bench, tt 26 min, slow 25 min, slow_cold 34 min, fast 1 min, fast_hot 25 min in the clean-clone run (its corners ran side by side on 8 cores with the other benches).
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in
    4.84 ns. At 1 uV it decided the wrong way, which shows a residual offset of about a
    microvolt rather than a time. stage1 at slow_cold with the input held at 75 mV, the
-   threshold of b5, converted four samples with no error (b5 came out 1 each time, and
-   the residue of -300 mV landed midway between two flash17 thresholds). A case in
-   which b5 was still undecided at phi2 was not produced by this run.
+   threshold of b5, converted four samples with no error. A case in which b5 was still
+   undecided at phi2 was not produced by this run.

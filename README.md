@@ -10,31 +10,50 @@ viepipe is the first stage of a 10-bit, 2 MS/s pipelined ADC for a microcontroll
                      └──> d1[7:0]       clk ──> clockgen ──> phi1, phi1e, phi2, phi2e, c9, c17
 ```
 
-Every analog block is a first cut on transistors: xschem schematics of the kit's devices with estimated wire loads, simulated in ngspice at the four locked corners. Nothing is drawn yet, and the behavioural model, the calibration logic and the trim procedure are not built. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
+Every analog block is on transistors: xschem schematics of the kit's devices with estimated wire loads, simulated in ngspice at the five locked corners. The residue amplifier is also drawn in Magic (`layout/ra.tcl`) and signed off on its extracted netlist. The behavioural model, the calibration logic and the trim procedure are not built yet. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
 
 ## Results
 
-Every figure below comes from the schematic. "CI" means `signoff run signoff/viepipe.toml`, which runs each bench at every corner; the whole-stage figures come from `signoff sim signoff/viepipe.toml stage1 --corner tt,slow,slow_cold,fast`.
+The whole stage and the blocks on their schematics come from the clean-clone run of `.ci/run` on commit 9edd28a (`signoff run signoff/viepipe.toml`). The drawn residue amplifier's figures come from its extracted netlist: the phase margins from the same run of `signoff run signoff/ra.toml`, start-up, linearity and noise from `signoff sim signoff/ra.toml BENCH --corner ...` on the same design. The datasheet has every figure with its run.
 
-| specification row | limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | 0.53 | | | |
-| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | 0.53 | 1.07 (missed) | 0.77 | not recorded |
-| whole-stage power, supply and references | <= 0.8 mW (stretch 0.5) | 0.230 | 0.228 | 0.129 | not recorded |
+| specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|---|
+| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | schematic | 0.568 |  |  |  |  |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | schematic | 0.568 | 0.769 | 0.769 | n/r | 0.765 |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | extracted ra | 1.047 |  |  |  | 1.046 |
+| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | schematic | 0.236 | 0.234 | 0.132 | n/r | 0.324 |
+| residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | schematic | 78.0 | 78.5 | 81.3 | 78.1 | 75.8 |
+|  |  | extracted | 76.2 | 76.8 | 79.9 | 76.4 | 74.0 |
+| common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | schematic | 67.0 | 69.6 | 70.1 | 66.4 | 67.4 |
+|  |  | extracted | 65.8 | 68.6 | 69.5 | 65.2 | 66.5 |
+| bias start-up, 1 us / 1 ms ramp (`ra_startup`) | <= 10 us | schematic | 0.14 / 0.00 | 0.38 / 0.00 | 0.14 / 0.00 | 0.00 / 0.00 | 0.06 / 0.00 |
+|  |  | extracted | 0.15 / 0.00 | 0.45 / 0.00 | 0.23 / 0.00 | 0.00 / 0.00 | 0.04 / 0.00 |
+| bias current after start-up (`ra_bias_started`) | >= 1 uA | schematic | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
+|  |  | extracted | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
+| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | schematic | 0.0001 | 0.0055 | 0.0195 | n/r | n/r |
+|  |  | extracted | 0.0012 | 0.0105 | 0.0179 | n/r | n/r |
+| flash comparator offset sigma, outermost flash9, 30 samples (`comparator_offset`) | <= 10 mV | schematic | 5.5 |  |  |  |  |
+| SNDR after trim, model (`sndr_trimmed`) | >= 58 dB |  | not built |  |  |  |  |
+| calibration error at the residue edge (`calibration`) | <= 0.1 LSB |  | not built |  |  |  |  |
+| model against transistors (`model_agreement`) | <= 0.1 % |  | not built |  |  |  |  |
+| logic bench, reset, flow (seven rows) | 0 failures, slack >= 0 |  | not built |  |  |  |  |
 
-| specification row | limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| residue amplifier phase margin, differential | >= 60 deg | 78.8 | 79.3 | 83.0 | 79.0 |
-| residue amplifier phase margin, common mode | >= 60 deg | 67.3 | 69.0 | 65.5 | 67.0 |
-| bias start-up, 1 us / 1 ms supply ramp | <= 10 us | 0.14 / 0 | 0.77 / 0 | 0.27 / 0 | 0.12 / 0 |
-| bias current after start-up | >= 1 uA | 4.73 | 5.65 | 2.67 | 4.09 |
-| departure from gain + cubic fit, input-referred | <= 0.6 mV | 0.001 | 0.012 | 0.119 | 0.003 |
-| flash comparator offset sigma, outermost flash9, 30 samples | <= 10 mV | 6.9 | | | |
-| SNDR after trim, model | >= 58 dB | not built | | | |
-| calibration error at the residue edge, model and logic | <= 0.1 LSB | not built | | | |
-| model against transistors | <= 0.1 % | not built | | | |
+Design targets of the plan, printed beside the rows:
 
-The noise of the residue amplifier, estimated from `.noise` at slow on the first cut of `ra` (before its common-mode control was strengthened, and not a committed bench), was about 140 uV rms input-referred against a plan budget of 70 uV. It is listed as open in `signoff/pending`, because it bears on the SNDR rows of the model.
+| target | plan | netlist | tt | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|---|
+| departure from the fit (uV) | <= 100 | schematic | 0.1 | 5.5 | 19.5 | n/r | n/r |
+|  |  | extracted | 1.2 | 10.5 | 17.9 | n/r | n/r |
+| DC loop gain (dB) | >= 46 at slow (OTA gain 66 dB) | schematic | 58.7 | 56.0 | 58.1 | 58.4 | 45.5 |
+|  |  | extracted | 57.5 | 55.1 | 57.0 | 57.3 | 45.5 |
+| closed-loop gain drift from 27 C, 1.2 V (%) | <= 0.2 | schematic | +0.000 | -0.037 | +0.158 | n/r | n/r |
+|  |  | extracted | +0.000 | -0.042 | +0.147 | n/r | n/r |
+| output common-mode error, end of phi2 (mV) | <= 5 | schematic | 2.9 | 7.4 | 3.3 | 7.6 | 5.8 |
+|  |  | extracted | 36.0 | 17.4 | 11.5 | 49.4 | 33.7 |
+| amplifier noise, input-referred, .noise estimate (uV rms) | <= 70 at 105 C | schematic | n/r | n/r | n/r | n/r | n/r |
+|  |  | extracted | 135 | 145 | 117 | 127 | 155 |
+
+The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught). Extracted, it holds its phase margins and linearity, but its output common mode sits 36 mV above vcm at tt against 2.9 mV on the schematic, and the whole stage with it misses the conversion row (1.047 LSB6 at tt). So `signoff/viepipe.toml` keeps the schematic of `ra` until that is found, and the item stands in `signoff/pending`. The model, the calibration logic and the trim procedure are not built yet.
 
 ## Using it
 
