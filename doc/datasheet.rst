@@ -75,15 +75,15 @@ Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
 sample rate, then 4 calibration cycles with S = -3, -1, +1, +3), with the schematic of
 ``ra``. The figures come from the clean-clone CI run described below the table.
 
-=================================  =====  =====  =========  ====  ========  =================
-figure                             tt     slow   slow_cold  fast  fast_hot  row              
-=================================  =====  =====  =========  ====  ========  =================
-conversion error, worst (LSB6)     0.568  0.769  0.769      n/r   0.765     <= 0.75 (tt), 1.0
-conversion error, normal cycles    0.568  0.769  0.769      n/r   0.765                      
-conversion error, calibration      0.000  0.000  0.000      n/r   0.000                      
-conversion error, rms (LSB6)       0.334  0.467  0.492      n/r   0.454                      
-power, supply and references (mW)  0.236  0.234  0.132      n/r   0.324     <= 0.8 (tt)      
-=================================  =====  =====  =========  ====  ========  =================
+=================================  =====  =====  =========  =====  ========  =================
+figure                             tt     slow   slow_cold  fast   fast_hot  row              
+=================================  =====  =====  =========  =====  ========  =================
+conversion error, worst (LSB6)     0.568  0.769  0.769      0.534  0.765     <= 0.75 (tt), 1.0
+conversion error, normal cycles    0.568  0.769  0.769      0.534  0.765                      
+conversion error, calibration      0.000  0.000  0.000      0.000  0.000                      
+conversion error, rms (LSB6)       0.334  0.467  0.492      0.322  0.454                      
+power, supply and references (mW)  0.236  0.234  0.132      0.238  0.324     <= 0.8 (tt)      
+=================================  =====  =====  =========  =====  ========  =================
 
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
 quantisation gives 0.5. The outer flash17 thresholds move with the difference between
@@ -98,41 +98,43 @@ configuration). Both misses are one
 flash17 code on a sample whose residue lies midway between two thresholds, with the
 output common mode about 30 mV above vcm.
 
-Residue amplifier at every corner. Schematic figures (S) come from the same CI run.
+Residue amplifier at every corner. Schematic figures (S) come from the same CI run,
+except the noise, which that run left out because no row used ``ra_noise`` then (it
+comes from |sim| ``ra_noise`` on commit 799e622; a stretch row now makes CI print it).
 Extracted figures (X) of the loop come from that run's ``signoff run signoff/ra.toml``,
 and those of start-up, linearity and noise from ``signoff sim signoff/ra.toml`` with
 those benches added to that configuration for the run (``ra_noise`` is in it now;
 ``ra_linearity`` takes about 25 minutes a corner extracted, so it is not). n/r means
 that the run had not finished when this table was written.
 
-===================================  ======  ======  =========  ====  ========  =============
-figure (S schematic, X extracted)    tt      slow    slow_cold  fast  fast_hot  row (target) 
-===================================  ======  ======  =========  ====  ========  =============
-phase margin, differential (deg) S   78.0    78.5    81.3       78.1  75.8      >= 60        
-phase margin, differential (deg) X   76.2    76.8    79.9       76.4  74.0                   
-phase margin, common mode (deg) S    67.0    69.6    70.1       66.4  67.4      >= 60        
-phase margin, common mode (deg) X    65.8    68.6    69.5       65.2  66.5                   
-loop crossover (MHz) S               10.0    8.3     6.8        11.6  12.2                   
-loop crossover (MHz) X               9.8     8.1     6.6        11.3  11.9                   
-DC loop gain (dB) S                  58.7    56.0    58.1       58.4  45.5      (46 at slow) 
-DC loop gain (dB) X                  57.5    55.1    57.0       57.3  45.5                   
-start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00  0.06      <= 10        
-start-up, 1 us ramp (us) X           n/r     n/r     n/r        n/r   n/r                    
-start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00  0.00      <= 10        
-start-up, 1 ms ramp (us) X           n/r     n/r     n/r        n/r   n/r                    
-bias current (uA) S                  4.73    5.65    2.67       4.09  7.98      >= 1         
-bias current (uA) X                  n/r     n/r     n/r        n/r   n/r                    
-departure from the fit (uV) S        0.1     5.5     19.5       n/r   n/r       <= 600 (100) 
-departure from the fit (uV) X        1.2     10.5    17.9       n/r   n/r                    
-closed-loop gain S                   4.0036  4.0029  4.0107     n/r   n/r                    
-closed-loop gain X                   3.9911  3.9915  3.9990     n/r   n/r                    
-gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     n/r   n/r       (0.2)        
-gain drift from 27 C, 1.2 V (%) X    +0.000  -0.042  +0.147     n/r   n/r                    
-output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6   5.8       (5)          
-output CM error, end of phi2 (mV) X  36.0    17.4    11.5       49.4  33.7                   
-noise, input-referred (uV rms) S     n/r     n/r     n/r        n/r   n/r       (70 at 105 C)
-noise, input-referred (uV rms) X     135     145     117        127   155                    
-===================================  ======  ======  =========  ====  ========  =============
+===================================  ======  ======  =========  ======  ========  =============
+figure (S schematic, X extracted)    tt      slow    slow_cold  fast    fast_hot  row (target) 
+===================================  ======  ======  =========  ======  ========  =============
+phase margin, differential (deg) S   78.0    78.5    81.3       78.1    75.8      >= 60        
+phase margin, differential (deg) X   76.2    76.8    79.9       76.4    74.0                   
+phase margin, common mode (deg) S    67.0    69.6    70.1       66.4    67.4      >= 60        
+phase margin, common mode (deg) X    65.8    68.6    69.5       65.2    66.5                   
+loop crossover (MHz) S               10.0    8.3     6.8        11.6    12.2                   
+loop crossover (MHz) X               9.8     8.1     6.6        11.3    11.9                   
+DC loop gain (dB) S                  58.7    56.0    58.1       58.4    45.5      (46 at slow) 
+DC loop gain (dB) X                  57.5    55.1    57.0       57.3    45.5                   
+start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00    0.06      <= 10        
+start-up, 1 us ramp (us) X           0.15    0.45    0.23       0.00    0.04                   
+start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00    0.00      <= 10        
+start-up, 1 ms ramp (us) X           0.00    0.00    0.00       0.00    0.00                   
+bias current (uA) S                  4.73    5.65    2.67       4.09    7.98      >= 1         
+bias current (uA) X                  4.73    5.65    2.67       4.09    7.98                   
+departure from the fit (uV) S        0.1     5.5     19.5       1.7     5.0       <= 600 (100) 
+departure from the fit (uV) X        1.2     10.5    17.9       n/r     n/r                    
+closed-loop gain S                   4.0036  4.0029  4.0107     4.0012  3.9879                 
+closed-loop gain X                   3.9911  3.9915  3.9990     n/r     n/r                    
+gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     -0.023  -0.355    (0.2)        
+gain drift from 27 C, 1.2 V (%) X    +0.000  -0.042  +0.147     n/r     n/r                    
+output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6     5.8       (5)          
+output CM error, end of phi2 (mV) X  36.0    17.4    11.5       49.4    33.7                   
+noise, input-referred (uV rms) S     136     146     117        127     155       (70 at 105 C)
+noise, input-referred (uV rms) X     135     145     117        127     155                    
+===================================  ======  ======  =========  ======  ========  =============
 
 The loop gain of the CMFB is taken in phi2, where the refresh capacitors are
 disconnected from the sense node. The start-up time of 0 means that the bias current
@@ -269,7 +271,7 @@ R5 and R17, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples
 R7, run time (``make timing`` and ``make test``)
    Two whole-stage cycles at slow_cold took 173 s of ngspice analysis before the
    redesign. The time of every bench and corner of a ``signoff run`` is printed after
-   it by ``make test``; stage1 is the longest bench, tt 26 min, slow 25 min, slow_cold 34 min, fast 1 min, fast_hot 25 min in the clean-clone run (its corners ran side by side on 8 cores with the other benches).
+   it by ``make test``; stage1 is the longest bench, tt 26 min, slow 25 min, slow_cold 34 min, fast 43 min, fast_hot 25 min in the clean-clone run (its corners ran side by side on 8 cores with the other benches).
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in

@@ -14,14 +14,14 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-The whole stage and the blocks on their schematics come from the clean-clone run of `.ci/run` on commit 9edd28a (`signoff run signoff/viepipe.toml`). The drawn residue amplifier's figures come from its extracted netlist: the phase margins from the same run of `signoff run signoff/ra.toml`, start-up, linearity and noise from `signoff sim signoff/ra.toml BENCH --corner ...` on the same design. The datasheet has every figure with its run.
+The whole stage and the blocks on their schematics come from the clean-clone run of `.ci/run` on commit 9edd28a (`signoff run signoff/viepipe.toml`). The drawn residue amplifier's figures come from its extracted netlist: the phase margins from the same run of `signoff run signoff/ra.toml`, start-up, linearity and noise from `signoff sim signoff/ra.toml BENCH --corner ...` on the same design; the schematic noise from `signoff sim signoff/viepipe.toml ra_noise`, which that run left out. The datasheet has every figure with its run.
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
 | whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | schematic | 0.568 |  |  |  |  |
-| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | schematic | 0.568 | 0.769 | 0.769 | n/r | 0.765 |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | schematic | 0.568 | 0.769 | 0.769 | 0.534 | 0.765 |
 | whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | extracted ra | 1.047 |  |  |  | 1.046 |
-| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | schematic | 0.236 | 0.234 | 0.132 | n/r | 0.324 |
+| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | schematic | 0.236 | 0.234 | 0.132 | 0.238 | 0.324 |
 | residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | schematic | 78.0 | 78.5 | 81.3 | 78.1 | 75.8 |
 |  |  | extracted | 76.2 | 76.8 | 79.9 | 76.4 | 74.0 |
 | common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | schematic | 67.0 | 69.6 | 70.1 | 66.4 | 67.4 |
@@ -30,7 +30,7 @@ The whole stage and the blocks on their schematics come from the clean-clone run
 |  |  | extracted | 0.15 / 0.00 | 0.45 / 0.00 | 0.23 / 0.00 | 0.00 / 0.00 | 0.04 / 0.00 |
 | bias current after start-up (`ra_bias_started`) | >= 1 uA | schematic | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
 |  |  | extracted | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
-| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | schematic | 0.0001 | 0.0055 | 0.0195 | n/r | n/r |
+| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | schematic | 0.0001 | 0.0055 | 0.0195 | 0.0017 | 0.0050 |
 |  |  | extracted | 0.0012 | 0.0105 | 0.0179 | n/r | n/r |
 | flash comparator offset sigma, outermost flash9, 30 samples (`comparator_offset`) | <= 10 mV | schematic | 5.5 |  |  |  |  |
 | SNDR after trim, model (`sndr_trimmed`) | >= 58 dB |  | not built |  |  |  |  |
@@ -42,15 +42,15 @@ Design targets of the plan, printed beside the rows:
 
 | target | plan | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| departure from the fit (uV) | <= 100 | schematic | 0.1 | 5.5 | 19.5 | n/r | n/r |
+| departure from the fit (uV) | <= 100 | schematic | 0.1 | 5.5 | 19.5 | 1.7 | 5.0 |
 |  |  | extracted | 1.2 | 10.5 | 17.9 | n/r | n/r |
 | DC loop gain (dB) | >= 46 at slow (OTA gain 66 dB) | schematic | 58.7 | 56.0 | 58.1 | 58.4 | 45.5 |
 |  |  | extracted | 57.5 | 55.1 | 57.0 | 57.3 | 45.5 |
-| closed-loop gain drift from 27 C, 1.2 V (%) | <= 0.2 | schematic | +0.000 | -0.037 | +0.158 | n/r | n/r |
+| closed-loop gain drift from 27 C, 1.2 V (%) | <= 0.2 | schematic | +0.000 | -0.037 | +0.158 | -0.023 | -0.355 |
 |  |  | extracted | +0.000 | -0.042 | +0.147 | n/r | n/r |
 | output common-mode error, end of phi2 (mV) | <= 5 | schematic | 2.9 | 7.4 | 3.3 | 7.6 | 5.8 |
 |  |  | extracted | 36.0 | 17.4 | 11.5 | 49.4 | 33.7 |
-| amplifier noise, input-referred, .noise estimate (uV rms) | <= 70 at 105 C | schematic | n/r | n/r | n/r | n/r | n/r |
+| amplifier noise, input-referred, .noise estimate (uV rms) | <= 70 at 105 C | schematic | 136 | 146 | 117 | 127 | 155 |
 |  |  | extracted | 135 | 145 | 117 | 127 | 155 |
 
 The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught). Extracted, it holds its phase margins and linearity, but its output common mode sits 36 mV above vcm at tt against 2.9 mV on the schematic, and the whole stage with it misses the conversion row (1.047 LSB6 at tt). So `signoff/viepipe.toml` keeps the schematic of `ra` until that is found, and the item stands in `signoff/pending`. The model, the calibration logic and the trim procedure are not built yet.
