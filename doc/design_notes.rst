@@ -193,8 +193,11 @@ Time-zero source stalled the operating point
 Start-up source rang at slow
    A 2 uS pull on the sense node, released after 500 ns, rang with the common-mode loop
    at slow and left the output common mode at 0.26 V when the clock started, so the
-   first scored sample read two flash17 codes off. The pull is 0.5 uS over 2 us now,
-   and two warm-up cycles are left unscored.
+   first scored sample read two flash17 codes off. With the redesigned CMFB the loop
+   holds the sense node at its balance point, so the pulled charge moves the outputs
+   through the sense and refresh capacitors, and a 0.5 uS pull was then too slow
+   (slow_cold started 200 mV low, 0.93 LSB6). The pull is now 2.5 uS, a time constant
+   of 0.3 us, over a 2 us hold, and two warm-up cycles are left unscored.
 
 Outermost flash17 thresholds follow the output common mode
    The flash17 comparators have one shared tail for the signal pair and the reference
