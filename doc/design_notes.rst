@@ -89,6 +89,14 @@ Noise against power
    kept at its size, which meets the 58 dB row in the plan's budget and leaves the
    60 dB stretch open.
 
+Extracted common mode far from vcm
+   On the extracted netlist of the drawn ``ra`` the output common mode at the end of
+   phi2 is 36 mV above vcm at tt and up to 49 mV at fast, against 3 to 8 mV on the
+   schematic, and the whole stage then reads flash17 codes wrong (1.047 LSB6 at tt).
+   The extraction shows unequal coupling of the sense node to the two outputs (about
+   7 fF more on the p side) and clock coupling of 1.2 fF onto each refresh node, but
+   the cause is not found yet. The stage keeps the schematic of ``ra`` until it is.
+
 Comparator and ladder
 ---------------------
 
@@ -254,3 +262,9 @@ Layout of ra
    in one channel, so tracks are ordered by row and the script stops on any clash.
    The summing-node tracks first coupled 6 fF to a CMFB refresh node on one side only,
    and they now lie between the vss and vicm tracks.
+
+
+Bench without a row not run
+   ``ra_noise`` had no row, and signoff runs only the benches that a row uses, so the
+   clean-clone run left it out. The plan's 70 uV budget is now a stretch row, which
+   prints the figure at every corner and gates nothing.
