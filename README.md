@@ -10,7 +10,7 @@ viepipe is the first stage of a 10-bit, 2 MS/s pipelined ADC for a microcontroll
                      └──> d1[7:0]       clk ──> clockgen ──> phi1, phi1e, phi2, phi2e, c9, c17
 ```
 
-Every analog block is on transistors: xschem schematics of the kit's devices with estimated wire loads, simulated in ngspice at the five locked corners. The residue amplifier is also drawn in Magic (`layout/ra.tcl`) and signed off on its extracted netlist. The behavioural model, the calibration logic and the trim procedure are not built yet. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
+Every analog block is on transistors: xschem schematics of the kit's devices with estimated wire loads (for `ra`, whose own were dropped for its layout, only on the nets that join it to the stage), simulated in ngspice at the five locked corners. The residue amplifier is also drawn in Magic (`layout/ra.tcl`) and signed off on its extracted netlist. The behavioural model, the calibration logic and the trim procedure are not built yet. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
 
 ## Results
 
