@@ -27,11 +27,13 @@ setup:
 # xschem netlists of every cell
 netlists: $(NETLISTS)
 
+# undo in memory: xschem runs that start together otherwise fail or cut a netlist short
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc
+
 # A netlist holds the subcells it instantiates, so it depends on every schematic.
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-	    -o $(CURDIR)/build/xschem -N $*.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q 'IS MISSING' $@ && { echo "$@: a symbol is missing"; rm -f $@; exit 1; } || true
 	@tail -n 1 $@ | grep -q '^\.end' || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
 
@@ -46,8 +48,7 @@ layout: build/layout/ra.gds build/layout/loads/ref_ladder.spice build/layout/loa
 # undrawn cells that ra_loop loads the drawn ra with, netlisted as subcircuits for signoff/ra.toml
 build/layout/loads/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/layout/loads $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o $(CURDIR)/build/layout/loads -N $*.spice $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/layout/loads -N $*.spice $<
 	@grep -q 'IS MISSING' $@ && { echo "$@: a symbol is missing"; rm -f $@; exit 1; } || true
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
