@@ -85,6 +85,15 @@ cd1_5 d1_5 0 10f
 cd1_6 d1_6 0 10f
 cd1_7 d1_7 0 10f
 
+* The decoder's latches start in the state that their inputs give at t = 0 (every code bit and
+* cal low), so the operating point does not have to pick a side of each latch's keeper loop;
+* without them gmin and source stepping fail at ss, -40 C with bcs passives.
+.ic v(xdec.xlcal.store)=0 v(xdec.xlt1.store)=0 v(xdec.xlt2.store)=0 v(xdec.xlt3.store)=0
+.ic v(xdec.xle0.store)={vdd} v(xdec.xle1.store)={vdd} v(xdec.xle2.store)={vdd} v(xdec.xle6.store)={vdd}
+.ic v(xdec.xle10.store)={vdd} v(xdec.xle11.store)={vdd} v(xdec.xle12.store)={vdd} v(xdec.xle13.store)={vdd}
+.ic v(xdec.xld0.store)={vdd} v(xdec.xld1.store)={vdd} v(xdec.xld2.store)={vdd} v(xdec.xld3.store)={vdd}
+.ic v(xdec.xld4.store)={vdd} v(xdec.xld5.store)={vdd} v(xdec.xld6.store)={vdd} v(xdec.xld7.store)={vdd}
+
 .csparam vsupply={vdd}
 .csparam vcmv={vcm}
 .csparam vrefp_v={vrefp}

@@ -90,12 +90,23 @@ Noise against power
    60 dB stretch open.
 
 Extracted common mode far from vcm
-   On the extracted netlist of the drawn ``ra`` the output common mode at the end of
-   phi2 is 36 mV above vcm at tt and up to 49 mV at fast, against 3 to 8 mV on the
-   schematic, and the whole stage then reads flash17 codes wrong (1.047 LSB6 at tt).
-   The extraction shows unequal coupling of the sense node to the two outputs (about
-   7 fF more on the p side) and clock coupling of 1.2 fF onto each refresh node, but
-   the cause is not found yet. The stage keeps the schematic of ``ra`` until it is.
+   On the first extracted netlist of the drawn ``ra`` the output common mode at the end
+   of phi2 was 36 mV above vcm at tt and up to 49 mV at fast, against 3 to 8 mV on the
+   schematic, and the whole stage then read flash17 codes wrong (1.047 LSB6 at tt).
+   Cause, found by removing groups of extracted capacitances from a copy of the netlist
+   (ra_linearity's circuit, 13 cycles at tt): the gate stubs of the CMFB's nmos switches
+   rose beside their drain stubs to the same channel, so each nmos clock coupled about
+   1.2 fF onto the refresh node rp1/rn1 and 0.5 fF onto the sense node cmc, while the
+   pmos clocks, wired the other way, coupled 0.1 fF: the two halves of each
+   transmission gate no longer cancelled. The step at phi1e's fall lands on the sense
+   node through the refresh capacitor, and the CMFB moves the output common mode by that
+   charge over the two sense capacitors (about 5 mV a femtofarad). Without the clock
+   couplings the error fell from 28 to 7 mV; the rest came from the sense node's track
+   lying beside resp and otap only (3 fF more on the p side, moving the common mode with
+   the residue). Fix in ``layout/ra.tcl``: the nmos switches of the CMFB and the two
+   equalisers take their gates down to the channel below, where the clocks run behind a
+   ground track, and the sense node's track lies between otap and otan. Extracted error
+   at tt then 5.1 mV (13-cycle check); figures at every corner are in the datasheet.
 
 Comparator and ladder
 ---------------------

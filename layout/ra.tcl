@@ -415,14 +415,14 @@ mos bM5  pmos bpullup  vss  st   vdd  d down s up polycov 90
 mos cMBP pmos repp     vr   vr   vdd  d down s up
 mos M12  nmos nout     xp   otap vss
 mos M7   nmos ncasc    vbnc xp   sp
-mos M16  nmos stageq   phi1 xp   xn   d up s up
+mos M16  nmos stageq   phi1 xp   xn   d up s up gdown 1
 mos M6   nmos ncasc    vbnc xn   sn
 mos M13  nmos nout     xn   otan vss
-mos MEN  nmos eqn      phi1 resp resn d up s up
+mos MEN  nmos eqn      phi1 resp resn d up s up gdown 1
 foreach {inst gate drain source} {
     cM1 phi2 rp1 vcm  cM3 phi2 rp2 vr  cM5 phi2 rn1 vcm  cM7 phi2 rn2 vr
     cM9 phi1e rp1 resp  cM11 phi1 rp2 cmc  cM13 phi1e rn1 resn  cM15 phi1 rn2 cmc
-} { mos $inst nmos switchn $gate $drain $source d up s up }
+} { mos $inst nmos switchn $gate $drain $source d up s up gdown 1 }
 
 # row 3: OTA PMOS, CMFB control and PMOS switches, output equaliser
 mos M14  pmos pout     vbp  otap vdd  d down s up
@@ -581,7 +581,7 @@ set spines {
 # The share clock phi1e climbs at the far left, under the ground plate of cCvr, to stay clear of the
 # input pair and the summing nodes.
 append spines {
-    phi1e -51  {ch2 ch4}
+    phi1e -51  {ch1 ch4}
 }
 foreach {net x names} $spines {
     foreach name $names { need $name $net spine }
@@ -589,8 +589,10 @@ foreach {net x names} $spines {
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
 set prefer(ch2) {vbp vr vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
 set prefer(ch3) {tail dn dp}
+# the clocks of the nmos switches come from below, on top of ch1, behind a ground track from the bias nets
+set exact(ch1) {d2 g1 vbnc st vbp nd vbn sp cmn sn vr vicm vss phi1e phi1 phi2}
 # the summing nodes lie between ground and vicm tracks, five tracks from the reset clock
-set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp cmc otap resn otan rn1 rn2}
+set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp otap cmc otan resn rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name]
 }
@@ -671,7 +673,7 @@ tracks
 # ports on their metal3 tracks
 foreach {net name} {
     vdd ch2  vss ch0  vcm ch2  sump ch4  sumn ch4  otap ch4  otan ch4  resp ch4  resn ch4
-    phi1 ch2  phi1b ch3  phi1e ch4  phi1eb ch3  phi2 ch2  phi2b ch3
+    phi1 ch1  phi1b ch3  phi1e ch4  phi1eb ch3  phi2 ch1  phi2b ch3
 } {
     set xs [lsort -real $reach($name,$net)]
     pin $net metal3 [expr {[lindex $xs 0] - 0.2}] [track_y $name $net]
