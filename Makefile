@@ -81,16 +81,18 @@ times:
 	    folder=$$(dirname $$log); \
 	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
 
-# datasheet plots of ra at tt (residue transfer of the schematic, loop gain of the schematic and the
-# extracted layout); matplotlib is needed for these alone
+# datasheet plots of ra at tt (residue transfer and loop gain, schematic and extracted layout) and the
+# picture of the layout; matplotlib is needed for these alone
 plots: setup netlists layout
 	$(PYTHON) -m pip install -q matplotlib
-	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --out build/plots/schematic
-	signoff sim signoff/ra.toml ra_loop --corner tt --out build/plots/extracted
+	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --schematic --out build/plots/schematic
+	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --out build/plots/extracted
 	$(PYTHON) doc/plots.py \
 	    --residue "schematic, tt" build/plots/schematic/spec/ra_linearity/tt/ra_linearity.txt \
+	    --residue "extracted, tt" build/plots/extracted/spec/ra_linearity/tt/ra_linearity.txt \
 	    --loop "schematic, tt" build/plots/schematic/spec/ra_loop/tt/ra_loop.txt \
 	    --loop "extracted, tt" build/plots/extracted/spec/ra_loop/tt/ra_loop.txt
+	klayout -zz -r layout/plot.py -rd gds=build/layout/ra.gds -rd png=doc/ra_layout.png
 
 # runs recorded once outside CI, for the design review and the datasheet
 RECORDS := benches/records.toml

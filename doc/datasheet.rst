@@ -8,10 +8,9 @@ instant, and a 33-level cap_cmim DAC subtracts its code from the sampled charge.
 two-stage Miller OTA with switched-capacitor CMFB amplifies the residue by 4 onto
 0.75 pF feedback capacitors, and a 17-level flash of the same comparator digitises it.
 
-The residue amplifier ``ra`` is drawn in Magic and signed off on its own
-(``signoff/ra.toml``: DRC, LVS and its loop on the extracted netlist). The whole stage
-is still simulated with the schematic of ``ra``, because the extracted netlist holds the
-output common mode too far from vcm for flash17 (see `Layout of the residue
+The residue amplifier ``ra`` is drawn in Magic (``signoff/ra.toml``: DRC, LVS, its loop
+on the extracted netlist and two planted faults), and every bench that includes it,
+the whole stage too, simulates its extracted netlist (see `Layout of the residue
 amplifier`_). The model and the logic are not built yet.
 
 Corners
@@ -72,17 +71,25 @@ Results
 .. |sim| replace:: ``signoff sim signoff/viepipe.toml``
 
 Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
-sample rate, then 4 calibration cycles with S = -3, -1, +1, +3), with the schematic of
-``ra``. The figures come from the clean-clone CI run described below the table.
+sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked S have the
+schematic of ``ra`` and come from the clean-clone ``.ci/run`` of commit 9edd28a
+(``signoff run signoff/viepipe.toml``, when that configuration used the schematic); rows marked X have the extracted ``ra`` of commit c62dbc4 and come from
+|sim| ``stage1 --corner tt,slow,slow_cold,fast,fast_hot`` on that commit. The other
+cells are schematics with estimated wire loads in both.
 
 =================================  =====  =====  =========  =====  ========  =================
 figure                             tt     slow   slow_cold  fast   fast_hot  row              
 =================================  =====  =====  =========  =====  ========  =================
-conversion error, worst (LSB6)     0.568  0.769  0.769      0.534  0.765     <= 0.75 (tt), 1.0
-conversion error, normal cycles    0.568  0.769  0.769      0.534  0.765                      
-conversion error, calibration      0.000  0.000  0.000      0.000  0.000                      
-conversion error, rms (LSB6)       0.334  0.467  0.492      0.322  0.454                      
-power, supply and references (mW)  0.236  0.234  0.132      0.238  0.324     <= 0.8 (tt)      
+conversion error, worst (LSB6) S   0.568  0.769  0.769      0.534  0.765     <= 0.75 (tt), 1.0
+conversion error, worst (LSB6) X   0.572  0.771  0.771      0.533  0.766     <= 0.75 (tt), 1.0
+conversion error, normal cycles S  0.568  0.769  0.769      0.534  0.765                      
+conversion error, normal cycles X  0.572  0.771  0.771      0.533  0.766                      
+conversion error, calibration S    0.000  0.000  0.000      0.000  0.000                      
+conversion error, calibration X    0.000  0.000  0.000      0.000  0.000                      
+conversion error, rms (LSB6) S     0.334  0.467  0.492      0.322  0.454                      
+conversion error, rms (LSB6) X     0.336  0.472  0.493      0.321  0.457                      
+power, supply and references S     0.236  0.234  0.132      0.238  0.324     <= 0.8 mW (tt)   
+power, supply and references X     0.236  0.234  0.132      0.238  0.324     <= 0.8 mW (tt)   
 =================================  =====  =====  =========  =====  ========  =================
 
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
@@ -91,47 +98,45 @@ the residue's common mode and the ladder's, by more than 2 mV for each millivolt
 fast_hot (``cmp_offset17`` with its input common mode moved by 20 mV), so the
 conversion error is most sensitive to the CMFB.
 
-With the extracted ``ra`` in place of its schematic the whole stage misses the
-conversion rows: 1.047 LSB6 at tt and 1.046 at fast_hot (|sim| ``stage1 --corner
-tt,fast_hot`` on commit 1f084ca, where ``ra`` still had its layout key in that
-configuration). Both misses are one
-flash17 code on a sample whose residue lies midway between two thresholds, with the
-output common mode about 30 mV above vcm.
+With the first drawn version of ``ra`` the whole stage missed the conversion rows
+(1.047 LSB6 at tt and 1.046 at fast_hot, |sim| ``stage1 --corner tt,fast_hot`` on
+commit 1f084ca): its output common mode was about 30 mV above vcm, and one flash17 code
+came out wrong on a sample whose residue lay midway between two thresholds. The layout
+was mended (see `Layout of the residue amplifier`_); the X rows above are the mended
+one.
 
-Residue amplifier at every corner. Schematic figures (S) come from the same CI run,
-except the noise, which that run left out because no row used ``ra_noise`` then (it
-comes from |sim| ``ra_noise`` on commit 799e622; a stretch row now makes CI print it).
-Extracted figures (X) of the loop come from that run's ``signoff run signoff/ra.toml``,
-and those of start-up, linearity and noise from ``signoff sim signoff/ra.toml`` with
-those benches added to that configuration for the run (``ra_noise`` is in it now;
-``ra_linearity`` takes about 25 minutes a corner extracted, so it is not). n/r means
-that the run had not finished when this table was written.
+Residue amplifier at every corner. Schematic figures (S) come from the same CI run of
+commit 9edd28a, except the noise, which that run left out because no row used
+``ra_noise`` then (it comes from |sim| ``ra_noise`` on commit 799e622). Extracted
+figures (X) are of the mended layout of commit c62dbc4: the loop and the noise from
+``signoff run signoff/ra.toml``, start-up and bias from |sim| ``ra_startup``, and the
+residue transfer from |sim| ``ra_linearity``, all at the five corners on that commit.
 
 ===================================  ======  ======  =========  ======  ========  =============
 figure (S schematic, X extracted)    tt      slow    slow_cold  fast    fast_hot  row (target) 
 ===================================  ======  ======  =========  ======  ========  =============
 phase margin, differential (deg) S   78.0    78.5    81.3       78.1    75.8      >= 60        
-phase margin, differential (deg) X   76.2    76.8    79.9       76.4    74.0                   
+phase margin, differential (deg) X   76.4    76.9    80.0       76.5    74.1                   
 phase margin, common mode (deg) S    67.0    69.6    70.1       66.4    67.4      >= 60        
-phase margin, common mode (deg) X    65.8    68.6    69.5       65.2    66.5                   
+phase margin, common mode (deg) X    66.8    69.7    70.3       66.4    68.0                   
 loop crossover (MHz) S               10.0    8.3     6.8        11.6    12.2                   
 loop crossover (MHz) X               9.8     8.1     6.6        11.3    11.9                   
 DC loop gain (dB) S                  58.7    56.0    58.1       58.4    45.5      (46 at slow) 
-DC loop gain (dB) X                  57.5    55.1    57.0       57.3    45.5                   
+DC loop gain (dB) X                  57.6    55.2    57.0       57.4    45.5                   
 start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00    0.06      <= 10        
-start-up, 1 us ramp (us) X           0.15    0.45    0.23       0.00    0.04                   
+start-up, 1 us ramp (us) X           0.15    0.47    0.22       0.00    0.04                   
 start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00    0.00      <= 10        
 start-up, 1 ms ramp (us) X           0.00    0.00    0.00       0.00    0.00                   
 bias current (uA) S                  4.73    5.65    2.67       4.09    7.98      >= 1         
 bias current (uA) X                  4.73    5.65    2.67       4.09    7.98                   
 departure from the fit (uV) S        0.1     5.5     19.5       1.7     5.0       <= 600 (100) 
-departure from the fit (uV) X        1.2     10.5    17.9       n/r     n/r                    
+departure from the fit (uV) X        0.9     11.3    16.2       1.3     6.7                    
 closed-loop gain S                   4.0036  4.0029  4.0107     4.0012  3.9879                 
-closed-loop gain X                   3.9911  3.9915  3.9990     n/r     n/r                    
+closed-loop gain X                   3.9911  3.9914  3.9984     3.9876  3.9739
 gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     -0.023  -0.355    (0.2)        
-gain drift from 27 C, 1.2 V (%) X    +0.000  -0.042  +0.147     n/r     n/r                    
+gain drift from 27 C, 1.2 V (%) X    +0.000  -0.043  +0.131     -0.016  -0.360
 output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6     5.8       (5)          
-output CM error, end of phi2 (mV) X  36.0    17.4    11.5       49.4    33.7                   
+output CM error, end of phi2 (mV) X  5.8     5.3     1.6        13.1    3.1                    
 noise, input-referred (uV rms) S     136     146     117        127     155       (70 at 105 C)
 noise, input-referred (uV rms) X     135     145     117        127     155                    
 ===================================  ======  ======  =========  ======  ========  =============
@@ -145,7 +150,8 @@ analysis.
 
 The plan's targets that are missed are in ``signoff/pending``: noise (70 uV at 105 C,
 traded against power in the design notes), gain drift at fast_hot (0.2%) and the
-common-mode error (5 mV).
+common-mode error (5 mV; 13.1 mV extracted at fast, where the whole stage still
+converts with 0.533 LSB6).
 
 .. image:: residue_transfer.png
    :alt: residue transfer of ra at tt and its departure from the gain-plus-cubic fit,
@@ -154,12 +160,11 @@ common-mode error (5 mV).
 .. image:: loop_gain.png
    :alt: differential and common-mode loop gain of ra at tt, schematic and extracted
 
-The plots are drawn by ``doc/plots.py``. The ones here come from |sim|
-``ra_linearity --corner tt`` with and without ``--schematic`` on commit 1f084ca (where
-``ra`` had its layout key), |sim| ``ra_loop --corner tt`` on commit 9edd28a and
-``signoff sim signoff/ra.toml ra_loop --corner tt``. ``make plots`` draws them again
-from the present configurations, without the extracted residue transfer, which needs
-``ra``'s layout key in ``signoff/viepipe.toml``.
+The plots are drawn by ``doc/plots.py``. The schematic curves come from |sim|
+``ra_linearity`` and ``ra_loop`` at tt on the schematic of ``ra``, run in the session
+of commit 9edd28a on the schematic sources as they still are (unchanged since commit
+f419479); the extracted ones from |sim| ``ra_linearity --corner tt`` and ``signoff run
+signoff/ra.toml`` on commit c62dbc4. ``make plots`` draws them and the layout picture again.
 
 Comparators, schematic with the kit's mismatch models:
 
@@ -203,8 +208,10 @@ wires them by hand in five device rows with metal3 channels between them. The in
 pair is a common centroid (ABBAABBA) between dummies in its own n-well. The load,
 mirror and cascode pairs, the two Cf, the Miller capacitors and the CMFB capacitors and
 switches are mirrored about the differential axis. The summing-node tracks lie between
-the vss and vicm tracks, five tracks from phi1e, and the other clocks run two rows
-away.
+the vss and vicm tracks, five tracks from phi1e. The nmos switches of the CMFB and the
+two equalisers take their gates down to the channel below them, where the clocks run
+behind a ground track, so that no clock stub rises beside a refresh or sense node; the
+sense node's track lies between otap and otan.
 
 =================================  ==========================================
 figure                             value (``signoff run signoff/ra.toml``)
@@ -212,14 +219,17 @@ figure                             value (``signoff run signoff/ra.toml``)
 size                               157.4 x 120.7 um (19003 um2)
 DRC, KLayout deck of the kit       0 errors
 LVS against the xschem netlist     match, 86 devices
-wiring capacitance                 842 fF
+wiring capacitance                 824 fF
 summing nodes                      about 51 fF each, 22 fF of it between them
 =================================  ==========================================
 
-Extracted, ``ra`` keeps its phase margins and its linearity (table above), but its
-output common mode at the end of phi2 sits 36 mV above vcm at tt against 2.9 mV on the
-schematic, and its closed-loop gain is 3.991 against 4.004. The common-mode error is
-not found yet. It is what keeps the whole stage on the schematic of ``ra``.
+Extracted, ``ra`` keeps its phase margins, its linearity and its output common mode
+(table above), and the whole stage converts with it at every corner. The first drawn
+version held the output common mode 36 mV above vcm at tt (49 mV at fast) and the whole
+stage missed the conversion rows with it (1.047 LSB6 at tt): each nmos clock of the
+CMFB coupled about 1.2 fF onto a refresh node through its gate stub, which rose beside
+the drain stub, and the pmos clocks did not cancel it. The cause and the fix are in the
+design notes (Extracted common mode far from vcm).
 
 Crossings
 ---------
