@@ -235,27 +235,30 @@ Crossings
 ---------
 
 ``make crossings`` ran every block's shortest benches once at ss with bcs passives
-(-40 C, 1.08 V) and at ff with wcs passives (105 C, 1.08 V), on the schematics.
+(-40 C, 1.08 V) and at ff with wcs passives (105 C, 1.08 V), on commit c62dbc4: ``ra``
+extracted, the other blocks on their schematics.
 
 ==========================  ==========================  ==========================
 figure                      ss, bcs, -40 C              ff, wcs, 105 C
 ==========================  ==========================  ==========================
-phase margin, diff. / CM    80.1 / 67.9 deg             78.1 / 67.4 deg
-DC loop gain                57.7 dB                     45.0 dB
-start-up, 1 us ramp         0.05 us                     0.11 us
+phase margin, diff. / CM    78.5 / 68.4 deg             76.6 / 67.5 deg
+DC loop gain                56.7 dB                     45.0 dB
+start-up, 1 us ramp         0.10 us                     0.07 us
 bias current                3.49 uA                     6.10 uA
-departure from the fit      0.014 mV                    0.004 mV
-gain drift from 27 C, 1.2V  +0.12%                      -0.40%
-output common-mode error    4.9 mV                      3.3 mV
+departure from the fit      0.017 mV                    0.005 mV
+gain drift from 27 C, 1.2V  +0.11%                      -0.40%
+output common-mode error    3.7 mV                      6.2 mV
 comparator trip points      +0.47 / -0.47 mV            +0.16 / -0.78 mV
 decision at 1 mV            3.42 ns                     3.33 ns
 bootstrap sampling error    0.10 mV                     0.06 mV
-DAC                         operating point failed      d1 errors 0, plate settled
+DAC                         d1 errors 0, plate settled  d1 errors 0, plate settled
 ==========================  ==========================  ==========================
 
-Every block met its rows at both crossings except the DAC bench at ss with bcs
-passives, which stopped in its transient operating point (timestep too small). It is
-listed in ``signoff/pending``.
+Every block met its rows at both crossings. The DAC bench at ss with bcs passives had
+stopped in its transient operating point in the first run of the crossings (gmin and
+source stepping failed on the keeper loops of the decoder's latches); it now starts
+each latch in the state its inputs give at t = 0 by initial condition, as the
+whole-stage benches do with the comparators' latches.
 
 Records for the design review
 -----------------------------

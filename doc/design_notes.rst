@@ -153,6 +153,15 @@ Tracking error through the summing-node reset
    12 um sampling switch the tracking error reached 0.45 mV at slow_cold. The switch
    is 24 um now, with a 0.8 pF boost capacitor.
 
+Decoder latches without a start state
+   In the crossings run, the DAC bench at ss with bcs passives, -40 C, stopped in its
+   operating point: gmin and source stepping failed and the transient start gave up
+   with too small a time step. The decoder's latches each hold a keeper loop that the
+   operating point had to settle on a side of. The bench now gives each latch's store
+   node the level its input has at t = 0 (every code bit and cal low) by initial
+   condition; the operating point then converges by gmin stepping, and the bench met
+   its figures at both crossings.
+
 Whole stage
 -----------
 
