@@ -73,8 +73,10 @@ Results
 Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
 sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked S have the
 schematic of ``ra`` and come from the clean-clone ``.ci/run`` of commit 9edd28a
-(``signoff run signoff/viepipe.toml``, when that configuration used the schematic); rows marked X have the extracted ``ra`` of commit c62dbc4 and come from
-|sim| ``stage1 --corner tt,slow,slow_cold,fast,fast_hot`` on that commit. The other
+(``signoff run signoff/viepipe.toml``, when that configuration used the schematic); rows
+marked X have the extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit
+25f3302 (|sim| ``stage1`` at the five corners on commit c62dbc4, with the same layout,
+gave the same figures). The other
 cells are schematics with estimated wire loads in both.
 
 =================================  =====  =====  =========  =====  ========  =================
@@ -108,9 +110,11 @@ one.
 Residue amplifier at every corner. Schematic figures (S) come from the same CI run of
 commit 9edd28a, except the noise, which that run left out because no row used
 ``ra_noise`` then (it comes from |sim| ``ra_noise`` on commit 799e622). Extracted
-figures (X) are of the mended layout of commit c62dbc4: the loop and the noise from
-``signoff run signoff/ra.toml``, start-up and bias from |sim| ``ra_startup``, and the
-residue transfer from |sim| ``ra_linearity``, all at the five corners on that commit.
+figures (X) are of the mended layout: the loop, the noise, start-up, bias and the
+departure from the fit from the clean-clone ``.ci/run`` of commit 25f3302, and the
+closed-loop gain, its drift and the common-mode error, which no row takes, from |sim|
+``ra_linearity`` at the five corners on commit c62dbc4 (same layout and bench; its
+departures from the fit equal those of the CI run).
 
 ===================================  ======  ======  =========  ======  ========  =============
 figure (S schematic, X extracted)    tt      slow    slow_cold  fast    fast_hot  row (target) 
@@ -260,6 +264,56 @@ source stepping failed on the keeper loops of the decoder's latches); it now sta
 each latch in the state its inputs give at t = 0 by initial condition, as the
 whole-stage benches do with the comparators' latches.
 
+Mismatch
+--------
+
+``make mismatch`` ran, once, the kit's mismatch models with fixed seeds at tt, with the
+extracted ``ra`` of commit c62dbc4 (the other cells on their schematics):
+``ra_linearity`` with 10 samples (``signoff sim benches/records.toml ra_linearity
+--corner tt``) and ``stage1`` with 3 samples. A first run of the ten had samples 9 and
+10 stopped at their time-out while a clean-clone CI run shared the cores; the ten were
+run again alone, and samples 1 to 8 gave the same figures both times.
+
+``a2_rel`` is the second-order coefficient of a fifth-order fit over the first-order
+one, a2/a1 in 1/V of amplifier input: the even order that a gain-plus-cubic correction
+leaves. At the edge of the amplifier input (0.1125 V) the largest, -7.4e-5 /V, is
+0.9 uV referred to the input, three orders below the 10-bit LSB.
+
+======  =============================  ===========  =========  ===============
+sample  departure from the fit (uV)    a2_rel (/V)  gain       CM error (mV)
+======  =============================  ===========  =========  ===============
+none    0.89                           -1.4e-5      3.99111    5.8
+1       1.97                           -7.4e-5      3.99130    9.4
+2       0.54                           -5.3e-5      3.98933    6.2
+3       0.78                           -6.4e-5      3.98996    4.5
+4       0.77                           -3.4e-5      3.99385    6.3
+5       0.99                           -6.8e-5      3.98996    10.5
+6       0.70                           -5.9e-5      3.99109    11.0
+7       1.08                           -4.8e-5      3.99139    5.7
+8       0.49                           -4.3e-5      3.99201    0.8
+9       0.43                           -4.3e-5      3.99326    12.1
+10      0.73                           -3.5e-5      3.99405    6.9
+======  =============================  ===========  =========  ===============
+
+The row (departure from the fit at most 0.6 mV) is met in every sample, worst 2.0 uV.
+The closed-loop gain spreads by 0.04% (sigma 0.0016), which the trim takes out; the
+output common-mode error spreads from 0.8 to 12.1 mV.
+
+Whole stage with mismatch (``stage1``, 3 samples at tt, ``signoff sim
+benches/records.toml stage1 --corner tt`` in the same ``make mismatch`` run):
+
+======  ====================  ==========  ==========
+sample  conversion error       rms (LSB6)  power (mW)
+======  ====================  ==========  ==========
+none    0.572 LSB6            0.336       0.236
+1       0.622 LSB6            0.369       0.247
+2       0.766 LSB6            0.412       0.253
+3       0.622 LSB6            0.365       0.233
+======  ====================  ==========  ==========
+
+Every sample met the conversion row (1.0 LSB6), and the calibration cycles read exact in
+all three.
+
 Records for the design review
 -----------------------------
 
@@ -284,7 +338,7 @@ R5 and R17, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples
 R7, run time (``make timing`` and ``make test``)
    Two whole-stage cycles at slow_cold took 173 s of ngspice analysis before the
    redesign. The time of every bench and corner of a ``signoff run`` is printed after
-   it by ``make test``; stage1 is the longest bench, tt 26 min, slow 25 min, slow_cold 34 min, fast 43 min, fast_hot 25 min in the clean-clone run (its corners ran side by side on 8 cores with the other benches).
+   it by ``make test``; in the clean-clone run of commit 25f3302 (44 minutes in all, the benches side by side on 8 cores) stage1 with the extracted ``ra`` took 19 min at tt, 25 at slow, 23 at slow_cold, 33 at fast and 21 at fast_hot, and ``ra_linearity`` about 21 min a corner.
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in

@@ -14,7 +14,7 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a (`signoff run signoff/viepipe.toml`, when that configuration still used the schematic of `ra`; the schematics have not changed since). Extracted figures come from the drawn `ra` of commit c62dbc4: the whole stage and `ra_linearity` from `signoff sim signoff/viepipe.toml BENCH --corner tt,slow,slow_cold,fast,fast_hot` (with `ra`'s layout key), the loop and the noise from `signoff run signoff/ra.toml`, start-up and bias from `signoff sim signoff/viepipe.toml ra_startup`. The schematic noise comes from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The datasheet has every figure with its run.
+Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The datasheet has every figure with its run.
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -56,6 +56,8 @@ Design targets of the plan, printed beside the rows:
 |  |  | extracted | 135 | 145 | 117 | 127 | 155 |
 
 The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. Its first drawn version held the output common mode 36 mV above vcm (clock gate stubs beside the CMFB's refresh nodes, see the design notes), and the whole stage missed the conversion row with it; the layout was mended. The plan's targets for noise, gain drift at fast_hot and the common-mode error at fast are missed and stand in `signoff/pending`. The model, the calibration logic and the trim procedure are not built yet.
+
+Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block meets its rows (`make crossings`, commit c62dbc4). With the kit's mismatch models at tt (`make mismatch`, fixed seeds), the departure from the fit stays at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converts with at most 0.766 LSB6 in 3 samples of `stage1`.
 
 ## Using it
 
