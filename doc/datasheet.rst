@@ -267,10 +267,10 @@ whole-stage benches do with the comparators' latches.
 Mismatch
 --------
 
-``make mismatch`` ran, once, the kit's mismatch models with fixed seeds at tt, with the
-extracted ``ra`` of commit c62dbc4 (the other cells on their schematics):
-``ra_linearity`` with 10 samples (``signoff sim benches/records.toml ra_linearity
---corner tt``) and ``stage1`` with 3 samples. A first run of the ten had samples 9 and
+The command of ``make mismatch`` (``signoff sim benches/records.toml ra_linearity stage1
+--corner tt``, run by hand with ``-j 5``) ran once with the kit's mismatch models and
+fixed seeds at tt, on the extracted ``ra`` of commit c62dbc4 and the other cells'
+schematics: ``ra_linearity`` with 10 samples and ``stage1`` with 3 samples. A first run of the ten had samples 9 and
 10 stopped at their time-out while a clean-clone CI run shared the cores; the ten were
 run again alone, and samples 1 to 8 gave the same figures both times.
 
@@ -299,8 +299,7 @@ The row (departure from the fit at most 0.6 mV) is met in every sample, worst 2.
 The closed-loop gain spreads by 0.04% (sigma 0.0016), which the trim takes out; the
 output common-mode error spreads from 0.8 to 12.1 mV.
 
-Whole stage with mismatch (``stage1``, 3 samples at tt, ``signoff sim
-benches/records.toml stage1 --corner tt`` in the same ``make mismatch`` run):
+Whole stage with mismatch (``stage1``, 3 samples at tt, from the same run):
 
 ======  ====================  ==========  ==========
 sample  conversion error       rms (LSB6)  power (mW)
