@@ -106,7 +106,8 @@ Extracted common mode far from vcm
    the residue). Fix in ``layout/ra.tcl``: the nmos switches of the CMFB and the two
    equalisers take their gates down to the channel below, where the clocks run behind a
    ground track, and the sense node's track lies between otap and otan. Extracted error
-   at tt then 5.1 mV (13-cycle check); figures at every corner are in the datasheet.
+   at tt then 5.1 mV (13 cycles of that circuit in ngspice on the extracted netlist of
+   commit c62dbc4); figures at every corner are in the datasheet.
 
 Comparator and ladder
 ---------------------
@@ -238,6 +239,13 @@ Outermost flash17 thresholds follow the output common mode
 
 Flow
 ----
+
+Linearity bench timed out in CI
+   With ``ra`` extracted, ``ra_linearity`` runs two 37-cycle transients (the corner,
+   then 27 C and 1.2 V) in about 17 to 21 minutes a corner. In a clean-clone CI run of
+   commit 83cf969 that shared the cores with the mismatch runs, it passed its 30-minute
+   time-out at tt, slow and slow_cold, and the run was stopped. Its time-out is 45
+   minutes now; the next two clean-clone runs took 17 to 21 minutes for it.
 
 Netlists with missing symbols
    The machine sets ``PDK=sky130A``. The kit's xschemrc then stops before the project's

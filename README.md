@@ -57,7 +57,7 @@ Design targets of the plan, printed beside the rows:
 
 The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. Its first drawn version held the output common mode 36 mV above vcm (clock gate stubs beside the CMFB's refresh nodes, see the design notes), and the whole stage missed the conversion row with it; the layout was mended. The plan's targets for noise, gain drift at fast_hot and the common-mode error at fast are missed and stand in `signoff/pending`. The model, the calibration logic and the trim procedure are not built yet.
 
-Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block meets its rows (`make crossings`, commit c62dbc4). With the kit's mismatch models at tt (the runs of `make mismatch`, fixed seeds), the departure from the fit stays at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converts with at most 0.766 LSB6 in 3 samples of `stage1`.
+Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block meets its rows (`make crossings` on commit c62dbc4: `ra` extracted, the other cells on their schematics). With the kit's mismatch models at tt (the runs of `make mismatch` on commit c62dbc4, fixed seeds, `ra` extracted, the other cells on their schematics), the departure from the fit stays at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converts with at most 0.766 LSB6 in 3 samples of `stage1`.
 
 ## Using it
 
