@@ -66,10 +66,37 @@ def pattern_bits(pattern):
 
 
 def corrected_units(residue, alpha1, alpha3):
-    """Residue in DAC units after the correction u = v - (alpha3/alpha1) v^3 with v = r/alpha1."""
-    gain, cubic = alpha_values(alpha1, alpha3)
+    """Residue in DAC units after the correction u = v - (alpha3/alpha1) v^3 with v = r/alpha1, from trim words."""
+    return inverse_cubic(residue, *alpha_values(alpha1, alpha3))
+
+
+def inverse_cubic(residue, gain, cubic):
+    """The correction with real coefficients."""
     first = np.asarray(residue, dtype=float) / gain
     return first - cubic / gain * first**3
+
+
+def edge_error_lsb(alpha1, alpha3, gain, cubic, edge=2.0):
+    """Largest error of the corrected residue at u = +-edge, in 10-bit LSB, of trim words against real coefficients.
+
+    The residue is the one that the real coefficients give there, r = gain u + cubic u^3.
+    """
+    errors = []
+    for units in (edge, -edge):
+        residue = gain * units + cubic * units**3
+        errors.append(abs(float(corrected_units(residue, alpha1, alpha3) - inverse_cubic(residue, gain, cubic))))
+    return CODES_PER_UNIT * max(errors)
+
+
+def calibration_residues(levels, patterns, noise, seed):
+    """Residue words of a calibration run: the noise-free level of each sample's pattern (residue steps),
+    Gaussian noise of the given rms (residue steps, numpy's default generator with the seed), then the back end."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (8,):
+        raise WordError("a calibration needs one level for each of the 8 patterns")
+    patterns = np.asarray(patterns)
+    steps = levels[patterns] + noise * np.random.default_rng(seed).standard_normal(patterns.shape)
+    return residue_word(steps * RESIDUE_LSB)
 
 
 def output_code(flash, residue, alpha1, alpha3):
