@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/viepipe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,10 +17,12 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 all: netlists
 
-# packages from Debian and PyPI; the EDA tools (xschem, ngspice, Magic, KLayout, signoff) and the kit come with the machine
+# packages from Debian and PyPI; the EDA tools (xschem, ngspice, Magic, KLayout, Icarus, Verilator, Yosys,
+# OpenROAD and its flow scripts, signoff) and the kit come with the machine
 setup:
-	@for tool in xschem ngspice magic klayout signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@for tool in xschem ngspice magic klayout iverilog verilator yosys openroad signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile -a -d $(FLOW_HOME)/platforms/ihp-sg13g2 || { echo "setup: no OpenROAD flow scripts with ihp-sg13g2 in $(FLOW_HOME)"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p $(HOME)/.xschem

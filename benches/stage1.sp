@@ -2,24 +2,24 @@ stage1: whole stage on transistors, 12 normal cycles of a -1 dBFS near-Nyquist s
 .include lib/stage1_cells.inc
 
 * 5 cycles of the input in 12 samples; 0.5348 V is -1 dBFS of 0.6 V peak
-.param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n warmup=2
+.param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n warmup=2 normal=12
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
 .include lib/stage1_sources.inc
 
-* two warm-up cycles, then 12 normal samples and 4 calibration cycles with S = -3, -1, +1, +3
-vcal cal_src 0 pwl(0 0 {tfirst+(warmup+12)*tclk+tedge} 0 {tfirst+(warmup+12)*tclk+tedge+0.2n} {vdd})
-vt1 t1_src 0 pwl(0 0 {tfirst+(warmup+14)*tclk+tedge} 0 {tfirst+(warmup+14)*tclk+tedge+0.2n} {vdd})
-vt2 t2_src 0 pwl(0 0 {tfirst+(warmup+13)*tclk+tedge} 0 {tfirst+(warmup+13)*tclk+tedge+0.2n} {vdd}
-+ {tfirst+(warmup+14)*tclk+tedge} {vdd} {tfirst+(warmup+14)*tclk+tedge+0.2n} 0
-+ {tfirst+(warmup+15)*tclk+tedge} 0 {tfirst+(warmup+15)*tclk+tedge+0.2n} {vdd})
-vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+14)*tclk+tedge} 0 {tfirst+(warmup+14)*tclk+tedge+0.2n} {vdd})
+* two warm-up cycles, then the normal samples and 4 calibration cycles with S = -3, -1, +1, +3
+vcal cal_src 0 pwl(0 0 {tfirst+(warmup+normal)*tclk+tedge} 0 {tfirst+(warmup+normal)*tclk+tedge+0.2n} {vdd})
+vt1 t1_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} {vdd})
+vt2 t2_src 0 pwl(0 0 {tfirst+(warmup+normal+1)*tclk+tedge} 0 {tfirst+(warmup+normal+1)*tclk+tedge+0.2n} {vdd}
++ {tfirst+(warmup+normal+2)*tclk+tedge} {vdd} {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} 0
++ {tfirst+(warmup+normal+3)*tclk+tedge} 0 {tfirst+(warmup+normal+3)*tclk+tedge+0.2n} {vdd})
+vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} {vdd})
 
 .save v(vinp_src) v(vinn_src) v(xdut.phi1e) v(xdut.phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 + v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 + v(vdd_src) v(vrefp_src) v(vrefn_src) v(vcm_src) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-.param tstop={tfirst+(warmup+16.24)*tclk} power_from={tfirst+warmup*tclk} power_to={tfirst+(warmup+12)*tclk}
+.param tstop={tfirst+(warmup+normal+4.24)*tclk} power_from={tfirst+warmup*tclk} power_to={tfirst+(warmup+normal)*tclk}
 .csparam power_from={power_from} power_to={power_to}
 .tran 5n {tstop}
 

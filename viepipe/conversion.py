@@ -35,6 +35,7 @@ class Sample:
     sequence: int
     flash9: int
     flash17: int
+    pattern: int = None
 
     @property
     def estimate(self):
@@ -111,10 +112,11 @@ def samples(table, vdd, warmup, expected):
         calibration = bool(logic_value(table, "v(cal)", instant, vdd))
         bits = [logic_value(table, f"v(t{index})", instant - 1e-9, vdd) for index in (1, 2, 3)]
         sequence = sum(2 * bit - 1 for bit in bits) if calibration else 0
+        pattern = bits[0] + 2 * bits[1] + 4 * bits[2] if calibration else None
         flash9 = sum(logic_value(table, f"v(d1_{index})", instant + 0.3 * period, vdd) for index in range(FLASH9_BITS))
         flash17 = sum(logic_value(table, f"v(d2_{index})", instant + 0.7 * period, vdd) for index in range(FLASH17_BITS))
         reference = 0.0 if calibration else float(np.interp(instant, time, table["vin"]))
-        found.append(Sample(float(instant), reference, calibration, sequence, flash9, flash17))
+        found.append(Sample(float(instant), reference, calibration, sequence, flash9, flash17, pattern))
     return found
 
 
@@ -141,25 +143,30 @@ def figures(found, calibration_samples=None):
     return results
 
 
-def residue_hold(table, found, vdd, settle=2.5e-9):
-    """Largest change of the differential residue between its settled level and the phi2e fall that takes it.
-
-    For each sample the residue is taken at the first phi2e fall after the sampling instant, and its level
-    is read settle seconds before that fall, ahead of the clk rise that precedes it.
-    """
+def taken_residues(table, found, vdd, settle=0.0):
+    """Differential residue at the phi2e fall that takes each sample, or settle seconds before that fall."""
     for name in ("v(resp)", "v(resn)", "v(xdut.phi2e)"):
         if name not in table:
             raise MeasurementError(f"the run has no column {name}")
     time = table["time"]
     residue = table["v(resp)"] - table["v(resn)"]
     edges = falling_edges(time, table["v(xdut.phi2e)"], vdd / 2)
-    changes = []
+    taken = []
     for sample in found:
         later = edges[edges > sample.time]
         if not len(later):
             raise MeasurementError(f"no phi2e fall after the sample at {sample.time * 1e9:.1f} ns")
-        taken = later[0]
-        changes.append(float(np.interp(taken, time, residue) - np.interp(taken - settle, time, residue)))
+        taken.append(float(np.interp(later[0] - settle, time, residue)))
+    return np.array(taken)
+
+
+def residue_hold(table, found, vdd, settle=2.5e-9):
+    """Largest change of the differential residue between its settled level and the phi2e fall that takes it.
+
+    For each sample the residue is taken at the first phi2e fall after the sampling instant, and its level
+    is read settle seconds before that fall, ahead of the clk rise that precedes it.
+    """
+    changes = taken_residues(table, found, vdd) - taken_residues(table, found, vdd, settle)
     return abs(worst(changes))
 
 

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from viepipe import agreement
+from viepipe.conversion import DELTA, MeasurementError
+
+VDD = 1.2
+PERIOD = 500e-9
+FIRST = 20e-9
+GAIN = 4.0
+FREQUENCY = 5 / (12 * PERIOD)
+AMPLITUDE = 0.5348
+PATTERNS = (0, 2, 5, 7)
+
+
+def vin_at(time):
+    return AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time + 1.1)
+
+
+def dac(flash, pattern):
+    sequence = 0 if pattern is None else sum(2 * ((pattern >> bit) & 1) - 1 for bit in range(3))
+    return (4 * flash + sequence - 16) * DELTA / 4
+
+
+def ideal_residue(vin, flash, pattern):
+    return GAIN * (vin - dac(flash, pattern))
+
+
+def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None):
+    """An ideal stage's run in the columns of the stage1 deck, with its residue held until phi2e falls.
+
+    lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
+    flash decide the lower code, as an offset would.
+    """
+    cycles = warmup + normal + calibration
+    time = np.arange(0, FIRST + (cycles + 0.6) * PERIOD, 0.25e-9)
+    vin = vin_at(time)
+    columns = {name: np.zeros_like(time) for name in ("v(xdut.phi1e)", "v(xdut.phi2e)", "v(resp)", "v(resn)",
+                                                       "v(cal)", "v(t1)", "v(t2)", "v(t3)")}
+    columns.update({f"v(d1_{index})": np.zeros_like(time) for index in range(8)})
+    columns.update({f"v(d2_{index})": np.zeros_like(time) for index in range(16)})
+    for cycle in range(cycles):
+        rise = FIRST + cycle * PERIOD
+        instant = rise + PERIOD / 2 + 0.5e-9
+        # phi1e falls through vdd/2 exactly at the (shifted) instant, with a 0.2 ns edge
+        window = (time >= rise + 5e-9) & (time < rise + PERIOD)
+        columns["v(xdut.phi1e)"][window] = VDD * np.clip((instant + phi1e_shift + 0.1e-9 - time[window]) / 0.2e-9, 0, 1)
+        columns["v(xdut.phi2e)"][(time >= instant + 8e-9) & (time < rise + PERIOD + 0.5e-9)] = VDD
+        in_calibration = cycle >= warmup + normal
+        pattern = PATTERNS[cycle - warmup - normal] if in_calibration else None
+        after = time >= rise + 1e-9
+        if in_calibration:
+            columns["v(cal)"][after] = VDD
+            for bit in range(3):
+                columns[f"v(t{bit + 1})"][after] = VDD * ((pattern >> bit) & 1)
+            sampled, flash = 0.0, 4
+        else:
+            sampled = float(vin_at(instant))
+            if cycle == lower_code_at:
+                vin[(time > rise) & (time < rise + PERIOD)] = 0.0755
+                sampled = 0.0755
+            flash = int(sum(sampled > (k - 4.5) * DELTA for k in range(1, 9)))
+            if cycle == lower_code_at:
+                flash -= 1
+        residue = ideal_residue(sampled, flash, pattern)
+        held = (time >= instant + 8e-9) & (time < rise + PERIOD + 5e-9)
+        columns["v(resp)"][held] = 0.6 + residue / 2
+        columns["v(resn)"][held] = 0.6 - residue / 2
+        for index in range(8):
+            columns[f"v(d1_{index})"][time >= instant + 8e-9] = VDD * (index < flash)
+    return {"time": time, "vin": vin, **columns}
+
+
+def test_identical_residues_agree_exactly():
+    *_, figure = agreement.compare(run_table(), VDD, ideal_residue, GAIN)
+    assert figure == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_flash_flip_gives_delta_over_root_twelve():
+    flipped = []
+
+    def residue_of(vin, flash, pattern):
+        if pattern is None and not flipped:
+            flipped.append(True)
+            flash += 1
+        return ideal_residue(vin, flash, pattern)
+
+    *_, figure = agreement.compare(run_table(), VDD, residue_of, GAIN)
+    assert figure == pytest.approx(100 * DELTA / np.sqrt(12) / 1.2, rel=1e-6)
+
+
+def test_sampling_instant_one_nanosecond_late_gives_the_slope():
+    found, transistor, model, figure = agreement.compare(run_table(phi1e_shift=1e-9), VDD, ideal_residue, GAIN)
+    instants = np.array([sample.time for sample in found if not sample.calibration]) - 1e-9
+    slopes = 2 * np.pi * FREQUENCY * AMPLITUDE * np.cos(2 * np.pi * FREQUENCY * instants + 1.1)
+    expected = 100 * np.sqrt(np.sum(np.square(slopes * 1e-9)) / len(found)) / 1.2
+    assert figure == pytest.approx(expected, rel=0.02)
+    assert figure > 0.05
+
+
+def test_sample_above_a_threshold_keeps_the_run_own_code():
+    found, transistor, model, figure = agreement.compare(run_table(lower_code_at=4), VDD, ideal_residue, GAIN)
+    assert [sample.flash9 for sample in found][2] == 4
+    assert figure == pytest.approx(0.0, abs=1e-6)
+
+
+def test_calibration_samples_use_their_pattern():
+    found, transistor, model, _ = agreement.compare(run_table(), VDD, ideal_residue, GAIN)
+    calibration = [sample for sample in found if sample.calibration]
+    assert [sample.pattern for sample in calibration] == list(PATTERNS)
+    assert [sample.sequence for sample in calibration] == [-3, -1, 1, 3]
+    assert np.allclose(transistor[-4:], [GAIN * 3 * DELTA / 4, GAIN * DELTA / 4, -GAIN * DELTA / 4, -GAIN * 3 * DELTA / 4])
+
+
+def test_missing_residue_column_fails():
+    table = run_table()
+    del table["v(resp)"]
+    with pytest.raises(MeasurementError):
+        agreement.compare(table, VDD, ideal_residue, GAIN)
+
+
+def test_model_that_gives_no_number_fails():
+    with pytest.raises(MeasurementError):
+        agreement.compare(run_table(), VDD, lambda vin, flash, pattern: float("nan"), GAIN)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasurementError):
+        agreement.compare(run_table(normal=6), VDD, ideal_residue, GAIN)
+
+
+def test_unequal_lengths_and_bad_gain_fail():
+    with pytest.raises(MeasurementError):
+        agreement.residue_rms_pct([0.1, 0.2], [0.1], GAIN)
+    with pytest.raises(MeasurementError):
+        agreement.residue_rms_pct([0.1], [0.1], 0.0)
