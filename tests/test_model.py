@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from viepipe import model, words
+
+UNIT = model.UNIT
+
+
+class ReferenceLogic:
+    """Real-number stand-in for the Verilator harness: the same patterns in blocks of eight and exact correlations."""
+
+    @staticmethod
+    def sequence(count):
+        rng = np.random.default_rng(3)
+        return np.concatenate([rng.permutation(8) for _ in range(count // 8)])
+
+    def calibrate(self, residues):
+        bits = words.pattern_bits(self.sequence(len(residues)))
+        residues = np.asarray(residues, dtype=float)
+        cubic = -np.mean(residues * np.prod(bits, axis=1)) / 6
+        gain = -np.mean(residues * bits.sum(axis=1)) / 3 - 7 * cubic
+        return words.alpha1_word(gain), words.alpha3_word(cubic)
+
+    @staticmethod
+    def convert(flash, residues, alpha1, alpha3):
+        return words.output_code(flash, residues, alpha1, alpha3)
+
+
+def stage_capacitances(parasitic=0.35e-12):
+    return model.Capacitances(sampling=3e-12, sampling_area=2000.0, unit=3e-12 / 32, unit_area=62.5,
+                              feedback=0.75e-12, parasitic=parasitic)
+
+
+def ideal_stage(coefficients=(0, 4, 0, 0, 0, 0), **options):
+    parameters = model.Parameters(stage_capacitances(), model.Transfer(np.array(coefficients, dtype=float)), 0.0, 27.0)
+    settings = dict(mismatch=False, offsets=False, noise=False) | options
+    return model.Stage(parameters, **settings)
+
+
+# fifth-order bias
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fifth_order_bias_follows_the_closed_form(sign):
+    gain, a5_rel = 4.0, sign * 20.0
+    transfer = model.Transfer(np.array([0, gain, 0, 0, 0, gain * a5_rel]))
+    expected = 20.5 * a5_rel * UNIT**5 / words.LSB10
+    assert model.fifth_order_bias_lsb(transfer) == pytest.approx(expected, rel=0.01)
+    assert np.sign(model.fifth_order_bias_lsb(transfer)) == sign
+
+
+def test_cubic_residue_has_no_fifth_order_bias():
+    transfer = model.Transfer(np.array([0.01, 4.0, 0.3, -25.0, 0, 0]))
+    assert abs(model.fifth_order_bias_lsb(transfer)) < 1e-9
+
+
+# estimator
+
+def test_linear_residue_gives_no_cubic_word():
+    stage = ideal_stage((0.002, 3.96, 0, 0, 0, 0))
+    assert model.exact_estimate(stage.calibration_levels())[1] == pytest.approx(0, abs=1e-9)
+    alpha1, alpha3 = model.calibrate(stage, ReferenceLogic())
+    assert alpha3 == 0
+    assert abs(alpha1 - words.alpha1_word(3.96 / 4 * words.UNIT_STEPS)) <= 1
+
+
+def test_exact_estimate_recovers_gain_and_cubic():
+    gain, cubic = 3.97, -40.0
+    stage = ideal_stage((0, gain, 0, cubic, 0, 0))
+    found = model.exact_estimate(stage.calibration_levels())
+    assert found[0] == pytest.approx(gain * UNIT / words.RESIDUE_LSB, rel=1e-12)
+    assert found[1] == pytest.approx(cubic * UNIT**3 / words.RESIDUE_LSB, rel=1e-12)
+
+
+def test_calibration_with_noise_stays_near_the_exact_words():
+    stage = ideal_stage((0, 3.97, 0, -40.0, 0, 0), noise=True)
+    stage.noise = 150e-6
+    gain, cubic = model.exact_estimate(stage.calibration_levels())
+    alpha1, alpha3 = model.calibrate(stage, ReferenceLogic())
+    assert words.edge_error_lsb(alpha1, alpha3, gain, cubic) < 0.05
+
+
+# SNDR
+
+def test_ideal_stage_gives_ten_bit_quantisation():
+    stage = ideal_stage()
+    expected = 6.02 * 10 + 1.76 + 20 * np.log10(model.SNDR_AMPLITUDE / model.FULL_SCALE)
+    assert model.sndr(stage, ReferenceLogic(), *model.untrimmed_words()) == pytest.approx(expected, abs=0.2)
+
+
+def test_trim_recovers_a_gain_error():
+    stage = ideal_stage((0, 3.8, 0, 0, 0, 0))
+    untrimmed = model.sndr(stage, ReferenceLogic(), *model.untrimmed_words())
+    trimmed = model.sndr(stage, ReferenceLogic(), *model.calibrate(stage, ReferenceLogic()))
+    assert untrimmed < 50 < 60.5 < trimmed
+
+
+def test_sndr_of_a_short_record_fails():
+    with pytest.raises(model.ModelError):
+        model.sndr_db(np.zeros(100))
+
+
+# sampling noise
+
+def test_ktc_against_hand_value():
+    # 2 k (378.15 K) (1/3p + 7.1p/9e-24) = 1.1718e-8 V^2
+    assert model.ktc_variance(stage_capacitances(), 105.0) == pytest.approx(1.1718e-8, rel=1e-3)
+    assert model.ktc_variance(stage_capacitances(), 27.0) < model.ktc_variance(stage_capacitances(), 105.0)
+
+
+# netlist
+
+NETLIST = """* cells
+.subckt sample_caps vdd vss botp botn topp topn vcm phicm phicmb
+XCSP topp botp cap_cmim w=44.7u l=44.7u m=1
+XCSN topn botn cap_cmim w=44.7u l=44.7u m=1
+CWBP botp vss 200f m=1
+CWTP topp vss 20f m=1
+.ends sample_caps
+.subckt ra vdd vss vcm sump sumn otap otan resp resn phi1 phi1b phi1e phi1eb phi2 phi2b
+X129 resp sump cap_cmim l=22.3u w=22.3u
+X115 resn sumn cap_cmim l=22.3u w=22.3u
+Cw14 cmc sump 1.2994e-16
+Cw15 cmc sumn 1e-16
+.ends ra
+.subckt inv_1 vdd vss a y
+C1 y vss 1f
+.ends inv_1
+.subckt dac_unit vdd vss top vrefp vrefn vcm hi lo
+XCU top plate cap_cmim w=7.85u
++ l=7.85u m=1
+CW1 plate vss 6f m=1
+CW2 top vss 2f m=1
+.ends dac_unit
+"""
+
+
+def test_netlist_capacitances():
+    caps = model.read_capacitances(NETLIST)
+    assert caps.sampling == pytest.approx(1.5e-15 * 44.7**2)
+    assert caps.sampling_area == pytest.approx(44.7**2)
+    assert caps.unit == pytest.approx(1.5e-15 * 7.85**2)
+    assert caps.feedback == pytest.approx(1.5e-15 * 22.3**2)
+    assert caps.parasitic == pytest.approx(20e-15 + 32 * 2e-15 + 0.12994e-15 + 300e-15)
+
+
+@pytest.mark.parametrize("cell", ["dac_unit", "ra", "sample_caps"])
+def test_netlist_without_a_cell_fails(cell):
+    start = NETLIST.index(f".subckt {cell} ")
+    end = NETLIST.index(f".ends {cell}") + len(f".ends {cell}")
+    with pytest.raises(model.ModelError):
+        model.read_capacitances(NETLIST[:start] + NETLIST[end:])
+
+
+def test_cap_without_size_fails():
+    with pytest.raises(model.ModelError):
+        model.read_capacitances(NETLIST.replace("w=44.7u l=44.7u", "w=44.7u"))
+
+
+def test_spice_numbers():
+    assert model.spice_number("200f") == pytest.approx(2e-13)
+    assert model.spice_number("1.2994e-16") == pytest.approx(1.2994e-16)
+    assert model.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(model.ModelError):
+        model.spice_number("abc")
+
+
+# DAC
+
+def test_dac_levels_without_mismatch():
+    dac = model.Dac()
+    for flash in range(9):
+        assert dac.volts(np.array([flash]))[0] == pytest.approx((4 * flash - 16) * UNIT)
+
+
+def test_sequences_move_the_right_units():
+    dac = model.Dac()
+    for pattern in range(8):
+        bits = words.pattern_bits(pattern)
+        assert dac.volts(np.array([4]), bits[None])[0] == pytest.approx(bits.sum() * UNIT)
+    rise = dac.signs(np.array([4]), np.array([[1, 1, 1]]))[0]
+    fall = dac.signs(np.array([4]), np.array([[-1, -1, -1]]))[0]
+    assert list(np.flatnonzero(rise != dac.signs(np.array([4]))[0])) == [16, 17, 18]
+    assert list(np.flatnonzero(fall != dac.signs(np.array([4]))[0])) == [12, 13, 14]
+
+
+def test_a_unit_mismatch_moves_only_its_patterns():
+    sizes = np.ones(32)
+    sizes[17] = 1.01
+    dac = model.Dac(sizes)
+    sequences = words.pattern_bits(np.arange(8))
+    moved = dac.volts(np.full(8, 4), sequences) - model.Dac().volts(np.full(8, 4), sequences)
+    assert np.allclose(moved, np.where(sequences[:, 1] > 0, 0.01, -0.01) * model.DELTA / 8)
+
+
+def test_wrong_sampling_capacitor_shows():
+    stage = ideal_stage()
+    stage.sampling_gain = 0.25
+    assert model.sndr(stage, ReferenceLogic(), *model.untrimmed_words()) < 30
+
+
+# back end
+
+def test_back_end_resolves_and_clips():
+    backend = model.BackEnd()
+    out = np.array([0.0, 0.1, -0.3, 0.59, 0.7, -0.7])
+    assert list(backend.residue(out)) == list(words.residue_word(np.array([0.0, 0.1, -0.3, 0.59, 0.6, -0.6])))
