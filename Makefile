@@ -11,7 +11,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision clean
+.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision trim clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -121,6 +121,12 @@ mismatch: setup netlists
 records: race timing metastable decision
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
 	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
+
+# trim words at 27 C and 1.2 V on each process, into doc/trim_words.csv; the harness is built once first
+trim: setup netlists layout
+	$(PYTHON) -c 'from viepipe import logic; logic.build()'
+	signoff sim $(RECORDS) trim --corner trim_tt,trim_ss,trim_ff -j 3 --out build/records/trim
+	$(PYTHON) -m viepipe.trim collect build/records/trim --out doc/trim_words.csv
 
 clean:
 	rm -rf build
