@@ -130,9 +130,9 @@ def characterise(corner, with_trim=True):
 
 # trim table
 
-def process_words(process, path=TRIM_TABLE):
+def process_words(process, path=None):
     """The committed trim words of a process: alpha1 word, alpha3 word, and the run that made them."""
-    path = Path(path)
+    path = Path(path or TRIM_TABLE)
     if not path.is_file():
         raise BenchError(f"{path}: no trim table; make trim writes it")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]

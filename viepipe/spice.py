@@ -35,7 +35,7 @@ def spiceinit():
     if not lines:
         raise SpiceError(f"{path} loads no OSDI models")
     expanded = [line.replace("$PDK_ROOT", root).replace("$PDK", KIT) for line in lines]
-    return "\n".join(["set num_threads=1", *expanded]) + "\n"
+    return "\n".join(["set num_threads=1", "set norefvalue", *expanded]) + "\n"
 
 
 def bench_body(path):
