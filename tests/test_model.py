@@ -267,3 +267,26 @@ def test_missing_or_garbled_model_record_fails(tmp_path):
     assert model.main(["case", "--from", str(tmp_path), "--out", str(tmp_path / "case.toml")]) == 1
     (tmp_path / "model.json").write_text('{"transfer": [1, 2]}')
     assert model.main(["case", "--from", str(tmp_path), "--out", str(tmp_path / "case.toml")]) == 1
+
+
+# through the logic in Verilator
+
+@pytest.fixture(scope="module")
+def logic():
+    from viepipe import logic
+    try:
+        logic.build()
+    except logic.LogicError as error:
+        pytest.skip(f"no Verilator harness: {error}")
+    return logic
+
+
+def test_real_logic_converts_and_calibrates_like_the_reference(logic):
+    stage = ideal_stage((0, 3.95, 0, -5.0, 0, 0))
+    gain, cubic = model.exact_estimate(stage.calibration_levels())
+    alpha1, alpha3 = model.calibrate(stage, logic)
+    assert abs(alpha3 - words.alpha3_word(cubic)) <= 3
+    assert words.edge_error_lsb(alpha1, alpha3, gain, cubic) < 0.02
+    flash, residues = stage.convert(model.sine())
+    assert np.array_equal(logic.convert(flash, residues, alpha1, alpha3), words.output_code(flash, residues, alpha1, alpha3))
+    assert model.sndr_db(logic.convert(flash, residues, alpha1, alpha3)) > 60.5

@@ -115,9 +115,9 @@ def read_noise(taken, where):
     return noise * 1e-6
 
 
-def characterise(corner, with_trim=True):
-    """Transfer at the corner (and at 27 C, 1.2 V of its process) and noise at the corner, two runs at a time."""
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+def characterise(corner, with_trim=True, parallel=PARALLEL_RUNS):
+    """Transfer at the corner (and at 27 C, 1.2 V of its process) and noise at the corner."""
+    with ThreadPoolExecutor(parallel) as pool:
         at_corner = pool.submit(run_transfer, corner, "corner")
         at_trim = pool.submit(run_transfer, corner, "trim", spice.TRIM_CELSIUS, spice.TRIM_VDD) if with_trim and not corner.at_trim else None
         noise = pool.submit(run_noise, corner)
