@@ -84,13 +84,16 @@ times:
 	    folder=$$(dirname $$log); \
 	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
 
-# datasheet plots of ra at tt (residue transfer and loop gain, schematic and extracted layout) and the
-# picture of the layout; matplotlib is needed for these alone
+# datasheet plots of ra at tt (residue transfer and loop gain, schematic and extracted layout), of the model
+# at tt and fast_hot (correction and spectrum) and the picture of the layout; matplotlib is needed for these alone
 plots: setup netlists layout
 	$(PYTHON) -m pip install -q matplotlib
 	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --schematic --out build/plots/schematic
 	signoff sim $(CONFIG) ra_linearity ra_loop --corner tt --out build/plots/extracted
+	signoff sim $(CONFIG) model --corner tt,fast_hot -j 2 --out build/plots/model
 	$(PYTHON) doc/plots.py \
+	    --model "tt" build/plots/model/spec/model/tt \
+	    --model "fast_hot" build/plots/model/spec/model/fast_hot \
 	    --residue "schematic, tt" build/plots/schematic/spec/ra_linearity/tt/ra_linearity.txt \
 	    --residue "extracted, tt" build/plots/extracted/spec/ra_linearity/tt/ra_linearity.txt \
 	    --loop "schematic, tt" build/plots/schematic/spec/ra_loop/tt/ra_loop.txt \

@@ -7,14 +7,13 @@ of the two residues, referred to the input, as a share of the 1.2 V full scale. 
 run matters: one different flash9 decision would move a residue by delta.
 """
 
-import argparse
-import os
+import re
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from viepipe import conversion
+from viepipe import conversion, model, model_bench, spice, words
 from viepipe.conversion import MeasurementError
 
 FULL_SCALE = 1.2
@@ -23,6 +22,8 @@ NORMAL = 8
 CALIBRATION = 4
 PHASE = 71
 DATA = "stage1.dat"
+STAGE_BENCH = spice.ROOT / "benches/stage1.sp"
+STAGE_MINUTES = 80
 
 
 def residue_rms_pct(transistor, model, gain):
@@ -54,3 +55,54 @@ def compare(table, vdd, residue_of, gain, warmup=WARMUP, expected=NORMAL + CALIB
     transistor = conversion.taken_residues(table, found, vdd)
     model = model_residues(found, residue_of)
     return found, transistor, model, residue_rms_pct(transistor, model, gain)
+
+
+def stage_deck(corner, normal=NORMAL, phase=PHASE):
+    """The stage1 deck for a short record: fewer normal samples and another input phase."""
+    deck = spice.compose(f"agreement: stage1 with {normal} normal and {CALIBRATION} calibration samples", corner.header,
+                         corner.netlist, STAGE_BENCH)
+    for name, value in (("normal", normal), ("phase", phase)):
+        pattern = rf"(?m)^(\.param\b.*\b{name}=)\S+"
+        if len(re.findall(pattern, deck)) != 1:
+            raise MeasurementError(f"{STAGE_BENCH}: no single .param {name}")
+        deck = re.sub(pattern, rf"\g<1>{value}", deck)
+    return deck
+
+
+def run_stage(corner):
+    folder = corner.folder / "stage"
+    spice.run(stage_deck(corner), folder, "stage", STAGE_MINUTES)
+    return conversion.read_table(folder / DATA)
+
+
+def main():
+    try:
+        corner = model_bench.corner_from_environment()
+        caps = model.read_capacitances(corner.netlist.read_text())
+        with ThreadPoolExecutor(2) as pool:
+            stage_run = pool.submit(run_stage, corner)
+            transfer_run = pool.submit(model_bench.run_transfer, corner, "corner")
+            table, transfer_points = stage_run.result(), transfer_run.result()
+        transfer = model.Transfer.fit(transfer_points.x, transfer_points.out)
+        stage = model.Stage(model.Parameters(caps, transfer, 0.0, corner.celsius), mismatch=False, offsets=False, noise=False)
+
+        def residue_of(vin, flash, pattern):
+            sequences = None if pattern is None else words.pattern_bits(pattern)
+            return float(transfer(stage.residue(vin, flash, sequences)))
+
+        found, transistor, modelled, figure = compare(table, corner.vdd, residue_of, transfer.coefficients[1])
+    except (MeasurementError, model_bench.BenchError, spice.SpiceError, model.ModelError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# model: residue transfer of ra at {corner.name} ({len(transfer_points.x)} levels, {transfer_points.deck}), "
+          f"Cs/Cdac {stage.sampling_gain:.5f} from the netlist, offsets, mismatch and noise off")
+    for sample, ours, theirs in zip(found, modelled, transistor):
+        print(f"# t = {sample.time * 1e9:8.2f} ns  cal {int(sample.calibration)}  p {sample.flash9}  S {sample.sequence:+d}  "
+              f"vin {sample.reference * 1e3:8.2f} mV  transistors {theirs * 1e3:8.3f} mV  model {ours * 1e3:8.3f} mV")
+    print(f"residue_rms_pct = {figure:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,8 +15,9 @@ from viepipe import words
 BOLTZMANN = constants.k
 ZERO_CELSIUS = constants.zero_Celsius
 
-# cap_cmim, SG13G2 process specification
+# cap_cmim, SG13G2 process specification; the edge term is CJSW of cmim_core in the kit's model card
 CMIM_DENSITY = 1.5e-15
+CMIM_EDGE = 40e-18
 CMIM_MATCHING = 0.01
 
 # summing-node wiring of the ra benches, an estimate, per side
@@ -118,7 +119,8 @@ def capacitors(text, cell):
             except KeyError:
                 raise ModelError(f"{cell}: {name} has no w or l") from None
             area = width * length
-            found.append(Capacitor(name, tuple(parts[1:3]), CMIM_DENSITY * area * copies, area))
+            farads = CMIM_DENSITY * area + CMIM_EDGE * 2 * (width + length)
+            found.append(Capacitor(name, tuple(parts[1:3]), farads * copies, area))
         elif name[0] in "cC" and len(parts) >= 4:
             copies = [spice_number(part.split("=", 1)[1]) for part in parts[4:] if part.lower().startswith("m=")]
             found.append(Capacitor(name, tuple(parts[1:3]), spice_number(parts[3]) * (copies[0] if copies else 1.0)))
