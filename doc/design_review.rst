@@ -39,7 +39,11 @@ which ran every block on transistors, added findings R11 to R17.
      - serious
      - The agreement bench drives the model with the transistor run's own d1 and t
        codes and phi1e instants, with offsets and noise off.
-     - Not built yet (the model and the agreement bench are pending).
+     - ``agreement`` at every corner in CI (``residue_rms_pct``). Its tests check
+       known answers: identical residues give 0, one flash code off in 12 samples
+       gives delta/sqrt(12), a sampling instant 1 ns late gives the input's slope
+       times 1 ns, and a sample 0.5 mV above a flash9 threshold whose comparator
+       decided the lower code still agrees, because the run's own code is used.
    * - R3
      - Calibration visits only abs(x) = delta/4 and 3 delta/4, so the estimator
        returns the cubic through those points, not the least-squares fit over
@@ -49,8 +53,10 @@ which ran every block on transistors, added findings R11 to R17.
      - Design targets of 35 uV departure at the trim condition and 0.1 mV at every
        corner. ``ra_linearity`` prints the fifth-order term and the predicted
        calibration bias 20.5 (a5/a1) s^5.
-     - ``ra_linearity`` at every corner in CI. The model unit test with a pure
-       fifth-order residue is pending with the model.
+     - ``ra_linearity`` at every corner in CI, and the ``model`` bench, which
+       prints ``cal_bias_lsb`` apart from ``cal_edge_err_lsb`` at every corner. A
+       model test with a pure fifth-order residue gets 20.5 (a5/a1) s^5 with its
+       sign.
    * - R4
      - The amplifier benches left out stage 2's sampling load, which nearly doubles
        the load and takes the phase margin from about 65 to about 50 degrees.
@@ -76,8 +82,10 @@ which ran every block on transistors, added findings R11 to R17.
      - serious
      - The estimator solves the two normal equations with the window's own moments,
        or the generator emits all 8 patterns once per aligned block of 8.
-     - Not built yet (the logic is pending). Its bench must feed a noise-free
-       r = -a1 s S for 2^18 samples and get alpha3 = 0 within one trim-word LSB.
+     - The generator emits every pattern once in each aligned block of 8, in an
+       order that a 16-bit LFSR chooses. ``logic_bench`` feeds a noise-free
+       r = -a1 s S for 2^18 samples of the real sequences (alpha3 = 0 within one
+       trim-word LSB, alpha1 exact to rounding), then a known cubic.
    * - R7
      - 24 whole-circuit cycles a corner would take 17 to 26 minutes, near the
        sign-off time-out, and the model bench repeated the whole circuit.
@@ -100,15 +108,16 @@ which ran every block on transistors, added findings R11 to R17.
        at 105 C gives 0.36 to 0.48% of closed-loop gain drift after trim.
      - minor
      - DC gain of at least 66 dB at slow and a drift target of 0.2%.
-     - ``ra_loop`` prints the DC loop gain at every corner. The drift of alpha1 and
-       alpha3 from the trim condition is pending with the model.
+     - ``ra_loop`` prints the DC loop gain at every corner, and the ``model``
+       bench prints the drift of alpha1 and alpha3 from the trim condition of the
+       same process at every corner.
    * - R10
      - With Cs = 2 pF the kT/C noise alone is 112 to 133 uV at 105 C, while 60 dB
        leaves 169 uV for everything but quantisation.
      - minor
      - Cs = 3 pF and 70 uV of amplifier noise, giving 165 uV in all.
-     - The model's sndr_db against the stretch row at every corner (pending with
-       the model).
+     - The model's ``sndr_db`` against the stretch row at every corner, with the
+       kT/C noise taken from the netlist's capacitors.
    * - S1
      - Production test calibrates and freezes alpha1 and alpha3 in registers. After
        a power cycle in the field, reset clears them and nothing can load them back,
@@ -117,8 +126,9 @@ which ran every block on transistors, added findings R11 to R17.
      - serious
      - alpha1 and alpha3 become inputs of the correction with a defined format, and
        the estimator's words become outputs that the microcontroller stores.
-     - Not built yet (the logic is pending). Its bench must calibrate, reset, apply
-       the saved words and convert without the estimator.
+     - ``logic_bench`` calibrates, resets, loads the saved words on ``alpha1``
+       and ``alpha3`` and converts with the estimator idle, against the real-number
+       correction.
    * - R11
      - At fast_hot three of four calibration cycles and two normal samples came out
        one flash17 code off (conversion error 1.04 LSB6). The output common mode at
