@@ -38,13 +38,17 @@ def spiceinit():
     return "\n".join(["set num_threads=1", "set norefvalue", *expanded]) + "\n"
 
 
-def bench_body(path):
-    """A bench deck without its title, .end and cell netlists; its other includes with whole paths."""
+def bench_body(path, title=True):
+    """A bench deck without its title, .end and cell netlists; its other includes with whole paths.
+
+    An included file that itself includes cell netlists is written out in place, filtered the same way.
+    """
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
     kept = []
-    for line in path.read_text().splitlines()[1:]:
+    for line in lines[1:] if title else lines:
         if CELL_INCLUDE.match(line) or line.strip().lower() == ".end":
             continue
         match = INCLUDE.match(line.strip())
@@ -52,6 +56,9 @@ def bench_body(path):
             included = (path.parent / match[2]).resolve()
             if not included.is_file():
                 raise SpiceError(f"{path}: {line.strip()}: no such file")
+            if any(CELL_INCLUDE.match(inner) for inner in included.read_text().splitlines()):
+                kept.append(bench_body(included, title=False))
+                continue
             line = f'{match[1]} "{included}"'
         kept.append(line)
     return "\n".join(kept)
