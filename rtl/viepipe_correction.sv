@@ -1,7 +1,7 @@
 // Harmonic distortion correction and recombination with the flash code.
-// With Q = 2^36 / alpha1 and F = 2^12 (alpha3 / alpha1) Q^3 / 2^72 from viepipe_reciprocal, the
-// corrected residue is 32 u = r (Q - F r^2) / 2^25, which equals 32 (v - (alpha3 / alpha1) v^3) for
-// v = r / alpha1. The code 128 p + 32 u is rounded half up and clipped to 10 bits. Inputs are
+// With Q = 2^36 / alpha1 and F = alpha3 Q^4 / 2^72 from viepipe_reciprocal (trim words as integers),
+// the corrected residue is 32 u = r (Q - F r^2 / 2^24) / 2^25, which equals 32 (v - (alpha3 / alpha1) v^3)
+// for v = r / alpha1. The code 128 p + 32 u is rounded half up and clipped to 10 bits. Inputs are
 // registered on one edge and dout on the next, and the arithmetic between them has the whole cycle.
 module viepipe_correction (
     input  logic               clk,
@@ -9,7 +9,7 @@ module viepipe_correction (
     input  logic [7:0]         d1,
     input  logic signed [13:0] r,
     input  logic [20:0]        reciprocal,
-    input  logic signed [22:0] cubic,
+    input  logic signed [19:0] cubic,
     input  logic               enable,
     output logic [9:0]         dout,
     output logic               dout_valid
@@ -31,22 +31,24 @@ module viepipe_correction (
     end
   end
 
-  // r^2 to 10 bits below its LSB is enough: its error moves the code by less than 2^-12
-  logic signed [27:0] square;
-  logic [16:0]        square_top;
-  logic signed [40:0] bend;
-  logic signed [23:0] slope;
-  logic signed [37:0] product;
-  logic signed [39:0] total;
-  logic signed [14:0] code;
+  // |r| is clamped to 8191 and r^2 keeps 15 bits, which moves the code by under 2^-10 at nominal words
+  logic [12:0]        magnitude;
+  logic [25:0]        square;
+  logic signed [35:0] bend;
+  logic signed [22:0] slope_full;
+  logic signed [20:0] slope;
+  logic signed [34:0] product;
+  logic signed [35:0] total;
+  logic signed [12:0] code;
 
-  assign square     = residue * residue;
-  assign square_top = 17'(square >>> 10);
-  assign bend       = cubic * $signed({1'b0, square_top});
-  assign slope      = $signed({3'b000, reciprocal}) - 24'(bend >>> 17);
+  assign magnitude  = residue == -14'sd8192 ? 13'd8191 : 13'(residue < 0 ? -residue : residue);
+  assign square     = magnitude * magnitude;
+  assign bend       = cubic * $signed({1'b0, 15'(square >> 11)});
+  assign slope_full = $signed({2'b00, reciprocal}) - 23'(bend >>> 13);
+  assign slope      = 21'(slope_full >>> 2);
   assign product    = residue * slope;
-  assign total      = 40'(product) + 40'($signed({1'b0, flash, 32'd0})) + 40'sd16777216;
-  assign code       = 15'(total >>> 25);
+  assign total      = 36'(product) + 36'($signed({1'b0, flash, 30'd0})) + 36'sd4194304;
+  assign code       = 13'(total >>> 23);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -55,7 +57,7 @@ module viepipe_correction (
     end else begin
       if (code < 0)
         dout <= '0;
-      else if (code > 15'sd1023)
+      else if (code > 13'sd1023)
         dout <= 10'd1023;
       else
         dout <= 10'(code);

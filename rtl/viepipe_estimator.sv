@@ -1,12 +1,12 @@
 // Calibration control and harmonic distortion estimator.
 // cal_start begins a run of 2^18 samples, during which cal is high and the sequence generator emits
 // one pattern a cycle. A delay line pairs each residue word with the pattern that made it LATENCY
-// cycles earlier, and two accumulators collect r S (S = t1 + t2 + t3) and r t1 t2 t3. At the end the
-// words are alpha3 = -sum(r t1 t2 t3) / (6 N) and alpha1 = -sum(r S) / (3 N) - 7 alpha3, rounded half
-// up to 6 fractional bits by two bit-serial dividers by 3, and frozen with cal_done.
+// cycles earlier. With S = t1 + t2 + t3 and c = t1 t2 t3, the trim words are
+// alpha3 = -sum(r c) / (6 N) and alpha1 = -sum(r S) / (3 N) - 7 alpha3, so we accumulate their
+// numerators sum(r (7 c - 2 S)) and -sum(r c) directly and divide both by 3 * 2^13 at the end
+// (6 fractional bits, round half up) in two bit-serial dividers that reuse the accumulators.
 module viepipe_estimator #(
-    parameter int LATENCY = 3,
-    parameter int SAMPLE_BITS = 18
+    parameter int LATENCY = 3
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -23,18 +23,22 @@ module viepipe_estimator #(
     output logic signed [15:0] alpha3_est
 );
 
+  localparam int SAMPLE_BITS = 18;
+  localparam int WIDTH = 37;
   localparam int QUOTIENT_BITS = 24;
 
-  typedef enum logic [2:0] {IDLE, RUN, LOAD, DIVIDE, FREEZE} state_t;
+  // Each accumulator starts at 3 * 2^35 + 3 * 2^12. The 3 * 2^12 rounds half up, and 3 * 2^35 keeps the
+  // sum positive and adds exactly 2^22 to the quotient, so bits 36:13 are the dividend as they stand.
+  localparam logic [WIDTH-1:0] INITIAL = (WIDTH'(3) << 35) + WIDTH'(12288);
+  localparam logic [QUOTIENT_BITS-1:0] ZERO = QUOTIENT_BITS'(1) << 22;
+
+  typedef enum logic [1:0] {IDLE, RUN, DIVIDE, FREEZE} state_t;
 
   state_t state;
   logic [SAMPLE_BITS-1:0] emitted;
-  logic [SAMPLE_BITS-1:0] taken;
-  logic [LATENCY-1:0]     pipe_valid;
+  logic [LATENCY:0]       in_flight;
   logic [2:0]             pipe_pattern [LATENCY];
-  logic signed [33:0]     sum_linear;
-  logic signed [32:0]     sum_cubic;
-  logic [QUOTIENT_BITS-1:0] quotient1, quotient3;
+  logic [WIDTH-1:0]       sum1, sum3;
   logic [1:0]             remainder1, remainder3;
   logic [4:0]             bit_count;
 
@@ -57,73 +61,61 @@ module viepipe_estimator #(
     end
   end
 
-  // pattern delay line
+  // pattern delay line; in_flight[0] is cal itself and in_flight[LATENCY] marks the residue to take
+  assign in_flight[0] = cal;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pipe_valid <= '0;
+      in_flight[LATENCY:1] <= '0;
       for (int i = 0; i < LATENCY; i++) pipe_pattern[i] <= 3'd0;
     end else begin
-      pipe_valid[0]   <= cal && !start;
+      in_flight[LATENCY:1] <= start ? '0 : in_flight[LATENCY-1:0];
       pipe_pattern[0] <= pattern;
-      for (int i = 1; i < LATENCY; i++) begin
-        pipe_valid[i]   <= pipe_valid[i-1] && !start;
-        pipe_pattern[i] <= pipe_pattern[i-1];
-      end
+      for (int i = 1; i < LATENCY; i++) pipe_pattern[i] <= pipe_pattern[i-1];
     end
   end
 
-  // products of the residue with S and with t1 t2 t3
-  logic [2:0]         paired;
-  logic               pair_valid;
-  logic signed [15:0] residue_times_s;
-  logic signed [14:0] residue_times_cube;
+  logic take, last;
+  assign take = in_flight[LATENCY];
+  assign last = in_flight[LATENCY] && !in_flight[LATENCY-1];
 
-  assign paired     = pipe_pattern[LATENCY-1];
-  assign pair_valid = pipe_valid[LATENCY-1];
+  // weights 7 c - 2 S (+-1 or +-9) and -c of the paired pattern
+  logic [2:0]         paired;
+  logic [1:0]         ones;
+  logic signed [17:0] residue9;
+  logic signed [17:0] term1;
+  logic signed [14:0] term3;
+
+  assign paired   = pipe_pattern[LATENCY-1];
+  assign ones     = 2'(paired[0]) + 2'(paired[1]) + 2'(paired[2]);
+  assign residue9 = (18'(r) <<< 3) + 18'(r);
 
   always_comb begin
-    logic signed [15:0] wide;
-    logic               all_equal;
-    logic               positive;
-    wide      = 16'(r);
-    all_equal = (paired == 3'b000) || (paired == 3'b111);
-    positive  = (paired[0] + paired[1] + paired[2]) >= 2'd2;
-    if (all_equal) wide = wide + (wide <<< 1);
-    residue_times_s = positive ? wide : -wide;
-    residue_times_cube = (^paired) ? 15'(r) : -15'(r);
+    case (paired)
+      3'b111:  term1 = 18'(r);
+      3'b000:  term1 = -18'(r);
+      default: term1 = (ones == 2'd1) ? residue9 : -residue9;
+    endcase
+    term3 = ones[0] ? -15'(r) : 15'(r);
   end
 
-  // final words, rounded half up: floor((X + 3 * 2^12) / 2^13 / 3) with X = 24576 * 64 * alpha
-  logic signed [35:0] scaled1, scaled3;
-  logic signed [22:0] shifted1, shifted3;
-
-  assign scaled1  = 36'(sum_cubic) * 36'sd7 - (36'(sum_linear) <<< 1) + 36'sd12288;
-  assign scaled3  = 36'sd12288 - 36'(sum_cubic);
-  assign shifted1 = 23'(scaled1 >>> 13);
-  assign shifted3 = 23'(scaled3 >>> 13);
-
-  // the offset 3 * 2^22 makes the dividend positive without moving the floor
-  localparam logic [QUOTIENT_BITS-1:0] OFFSET = QUOTIENT_BITS'(3) << 22;
-
+  // bit-serial division by 3 of bits 36:13, quotient shifted in from the bottom
   logic [2:0] trial1, trial3;
   logic       fits1, fits3;
-  assign trial1 = {remainder1, quotient1[QUOTIENT_BITS-1]};
-  assign trial3 = {remainder3, quotient3[QUOTIENT_BITS-1]};
+  assign trial1 = {remainder1, sum1[WIDTH-1]};
+  assign trial3 = {remainder3, sum3[WIDTH-1]};
   assign fits1  = trial1 >= 3'd3;
   assign fits3  = trial3 >= 3'd3;
 
-  logic signed [QUOTIENT_BITS-1:0] result1, result3;
-  assign result1 = quotient1 - (QUOTIENT_BITS'(1) << 22);
-  assign result3 = quotient3 - (QUOTIENT_BITS'(1) << 22);
+  logic [QUOTIENT_BITS-1:0] quotient1, quotient3;
+  assign quotient1 = sum1[WIDTH-1:WIDTH-QUOTIENT_BITS];
+  assign quotient3 = sum3[WIDTH-1:WIDTH-QUOTIENT_BITS];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
-      taken      <= '0;
-      sum_linear <= '0;
-      sum_cubic  <= '0;
-      quotient1  <= '0;
-      quotient3  <= '0;
+      sum1       <= '0;
+      sum3       <= '0;
       remainder1 <= '0;
       remainder3 <= '0;
       bit_count  <= '0;
@@ -131,52 +123,45 @@ module viepipe_estimator #(
       alpha1_est <= '0;
       alpha3_est <= '0;
     end else if (start) begin
-      state      <= RUN;
-      taken      <= '0;
-      sum_linear <= '0;
-      sum_cubic  <= '0;
-      done       <= 1'b0;
+      state <= RUN;
+      sum1  <= INITIAL;
+      sum3  <= INITIAL;
+      done  <= 1'b0;
     end else begin
       case (state)
-        RUN: if (pair_valid) begin
-          sum_linear <= sum_linear + 34'(residue_times_s);
-          sum_cubic  <= sum_cubic + 33'(residue_times_cube);
-          taken      <= taken + 1'b1;
-          if (taken == {SAMPLE_BITS{1'b1}}) state <= LOAD;
-        end
-
-        LOAD: begin
-          quotient1  <= QUOTIENT_BITS'(shifted1) + OFFSET;
-          quotient3  <= QUOTIENT_BITS'(shifted3) + OFFSET;
+        RUN: if (take) begin
+          sum1       <= sum1 + WIDTH'(term1);
+          sum3       <= sum3 + WIDTH'(term3);
           remainder1 <= '0;
           remainder3 <= '0;
           bit_count  <= '0;
-          state      <= DIVIDE;
+          if (last) state <= DIVIDE;
         end
 
         DIVIDE: begin
-          quotient1  <= {quotient1[QUOTIENT_BITS-2:0], fits1};
-          quotient3  <= {quotient3[QUOTIENT_BITS-2:0], fits3};
+          sum1       <= {sum1[WIDTH-2:WIDTH-QUOTIENT_BITS], fits1, sum1[WIDTH-QUOTIENT_BITS-1:0]};
+          sum3       <= {sum3[WIDTH-2:WIDTH-QUOTIENT_BITS], fits3, sum3[WIDTH-QUOTIENT_BITS-1:0]};
           remainder1 <= fits1 ? 2'(trial1 - 3'd3) : trial1[1:0];
           remainder3 <= fits3 ? 2'(trial3 - 3'd3) : trial3[1:0];
           bit_count  <= bit_count + 1'b1;
           if (bit_count == 5'(QUOTIENT_BITS - 1)) state <= FREEZE;
         end
 
+        // the quotient is the word plus 2^22, whose low 18 bits are zero
         FREEZE: begin
-          if (result1 < 0)
+          if (quotient1 < ZERO)
             alpha1_est <= '0;
-          else if (result1 > 24'sd262143)
-            alpha1_est <= 18'h3ffff;
+          else if (quotient1 >= ZERO + QUOTIENT_BITS'(1 << 18))
+            alpha1_est <= '1;
           else
-            alpha1_est <= 18'(result1);
+            alpha1_est <= quotient1[17:0];
 
-          if (result3 < -24'sd32768)
+          if (quotient3 < ZERO - QUOTIENT_BITS'(1 << 15))
             alpha3_est <= -16'sd32768;
-          else if (result3 > 24'sd32767)
+          else if (quotient3 >= ZERO + QUOTIENT_BITS'(1 << 15))
             alpha3_est <= 16'sd32767;
           else
-            alpha3_est <= 16'(result3);
+            alpha3_est <= quotient3[15:0];
 
           done  <= 1'b1;
           state <= IDLE;

@@ -59,7 +59,7 @@ module viepipe_hdc #(
   );
 
   logic [20:0]        reciprocal;
-  logic signed [22:0] cubic;
+  logic signed [19:0] cubic;
   logic               ready;
 
   viepipe_reciprocal constants (

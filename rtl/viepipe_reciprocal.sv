@@ -1,6 +1,6 @@
 // Constants of the correction, computed once after the trim words change.
 // A restoring divider gives the reciprocal Q = round(2^36 / alpha1) and a shift-add multiplier then
-// forms the cubic factor F = round(alpha3 Q^4 / 2^69) in four passes of (X Q) >> 20, starting from
+// forms the cubic factor F = round(alpha3 Q^4 / 2^72) in four passes of (X Q) >> 20, starting from
 // X = alpha3 << 20. The correction reads Q and F only while ready is high. Words below alpha1 = 1024
 // (word 2^16) are taken as 1024.
 module viepipe_reciprocal (
@@ -9,7 +9,7 @@ module viepipe_reciprocal (
     input  logic [17:0]        alpha1,
     input  logic signed [15:0] alpha3,
     output logic [20:0]        reciprocal,
-    output logic signed [22:0] cubic,
+    output logic signed [19:0] cubic,
     output logic               ready
 );
 
@@ -41,9 +41,9 @@ module viepipe_reciprocal (
   logic signed [36:0] sum;
   assign sum = accumulator + (reciprocal[0] ? 37'(factor) : 37'sd0);
 
-  // final scaling with round half up and saturation to 23 bits
-  logic signed [26:0] scaled;
-  assign scaled = 27'((factor + 36'sd256) >>> 9);
+  // final scaling with round half up and saturation to 20 bits
+  logic signed [23:0] scaled;
+  assign scaled = 24'((factor + 36'sd2048) >>> 12);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -111,12 +111,12 @@ module viepipe_reciprocal (
         end
 
         IDLE: begin
-          if (scaled > 27'sd4194303)
-            cubic <= 23'sd4194303;
-          else if (scaled < -27'sd4194304)
-            cubic <= -23'sd4194304;
+          if (scaled > 24'sd524287)
+            cubic <= 20'sd524287;
+          else if (scaled < -24'sd524288)
+            cubic <= -20'sd524288;
           else
-            cubic <= 23'(scaled);
+            cubic <= 20'(scaled);
           ready <= 1'b1;
         end
 
