@@ -96,8 +96,9 @@ module viepipe_estimator #(
       3'b000:  term1 = -18'(r);
       default: term1 = (ones == 2'd1) ? residue9 : -residue9;
     endcase
-    term3 = ones[0] ? -15'(r) : 15'(r);
   end
+
+  assign term3 = ones[0] ? -15'(r) : 15'(r);
 
   // bit-serial division by 3 of bits 36:13, quotient shifted in from the bottom
   logic [2:0] trial1, trial3;

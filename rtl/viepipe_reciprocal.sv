@@ -107,7 +107,8 @@ module viepipe_reciprocal (
           factor      <= {accumulator[34:0], low_bit};
           accumulator <= '0;
           pass        <= pass + 1'b1;
-          state       <= (pass == 2'd3) ? IDLE : MULTIPLY;
+          if (pass == 2'd3) state <= IDLE;
+          else              state <= MULTIPLY;
         end
 
         IDLE: begin

@@ -18,9 +18,8 @@ module viepipe_sequence (
   logic [2:0]  position;
 
   // x^16 + x^14 + x^13 + x^11 + 1, Fibonacci form, left shift
-  function automatic logic [15:0] step(input logic [15:0] state);
-    return {state[14:0], state[15] ^ state[13] ^ state[12] ^ state[10]};
-  endfunction
+  logic [15:0] lfsr_stepped;
+  assign lfsr_stepped = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
 
   function automatic logic [2:0] permute(input logic [2:0] bits, input logic [2:0] choice);
     case (choice)
@@ -42,7 +41,7 @@ module viepipe_sequence (
       lfsr_next     = SEED;
     end else begin
       position_next = position + 3'd1;
-      lfsr_next     = (position == 3'd7) ? step(lfsr) : lfsr;
+      lfsr_next     = (position == 3'd7) ? lfsr_stepped : lfsr;
     end
   end
 
