@@ -18,7 +18,7 @@ all: netlists
 
 # packages from Debian and PyPI; the EDA tools (xschem, ngspice, Magic, KLayout, signoff) and the kit come with the machine
 setup:
-	@for tool in xschem ngspice magic klayout signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@for tool in xschem ngspice magic klayout verilator iverilog signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
 	$(PYTHON) -m pip install -q -r requirements.txt
