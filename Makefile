@@ -16,7 +16,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 all: netlists
 
-# packages from Debian and PyPI; the EDA tools (xschem, ngspice, Magic, KLayout, signoff) and the kit come with the machine
+# packages from Debian and PyPI; the EDA tools (xschem, ngspice, Magic, KLayout, Verilator, Icarus Verilog, signoff) and the kit come with the machine
 setup:
 	@for tool in xschem ngspice magic klayout verilator iverilog signoff; do command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }

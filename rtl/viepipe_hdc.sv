@@ -1,7 +1,8 @@
 // Harmonic distortion correction logic of stage 1: sequence generator, estimator and correction.
 // In calibration the generator drives t1..t3 and the estimator freezes alpha1_est and alpha3_est.
 // The correction uses only the trim words on alpha1 and alpha3, so the estimator can stay idle in
-// the field. Reset is asserted asynchronously and released on a clock edge.
+// the field. Reset is asserted asynchronously and released through a two-flop synchroniser, so the
+// logic leaves reset on the second rising edge after rst_n rises.
 module viepipe_hdc #(
     parameter int LATENCY = 3
 ) (

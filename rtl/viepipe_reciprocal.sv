@@ -1,8 +1,7 @@
 // Constants of the correction, computed once after the trim words change.
-// A restoring divider gives the reciprocal Q = round(2^36 / alpha1) and a shift-add multiplier then
-// forms the cubic factor F = round(alpha3 Q^4 / 2^72) in four passes of (X Q) >> 20, starting from
-// X = alpha3 << 20. The correction reads Q and F only while ready is high. Words below alpha1 = 1024
-// (word 2^16) are taken as 1024.
+// A restoring divider gives Q = round(2^36 / alpha1), and a shift-add multiplier then forms
+// F = round(alpha3 Q^4 / 2^72) in four passes of X = (X Q) >> 20 from X = alpha3 << 20.
+// Words below alpha1 = 1024 (word 2^16) are taken as 1024, and ready is low while the constants are computed.
 module viepipe_reciprocal (
     input  logic               clk,
     input  logic               rst_n,
