@@ -1,6 +1,7 @@
 """Verilator runs of the correction logic in rtl/."""
 
-import os
+import fcntl
+import hashlib
 import shutil
 import subprocess
 import tempfile
@@ -36,13 +37,8 @@ def build():
     """Compile the Verilator harness of rtl/ into build/verilator/, unless it is up to date."""
     if shutil.which("verilator") is None:
         raise LogicError("verilator is not on PATH")
-    inputs = sources() + [HARNESS, Path(__file__)]
     if not sources():
         raise LogicError(f"no SystemVerilog sources in {RTL}")
-    if BINARY.is_file() and BINARY.stat().st_mtime > max(path.stat().st_mtime for path in inputs):
-        return BINARY
-
-    BUILD.mkdir(parents=True, exist_ok=True)
     command = [
         "verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "-Wno-fatal",
         "--top-module", TOP, f"-GLATENCY={LATENCY}",
@@ -50,10 +46,23 @@ def build():
         "-Mdir", str(BUILD), "-o", BINARY.name,
         *map(str, sources()), str(HARNESS),
     ]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / "build.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not BINARY.is_file():
-        raise LogicError(f"verilator build failed (log in {BUILD / 'build.log'}):\n{run.stderr[-2000:]}")
+    digest = hashlib.sha256(" ".join(command).encode())
+    for path in sources() + [HARNESS]:
+        digest.update(path.read_bytes())
+    stamp = BUILD / "stamp"
+
+    # benches that run side by side share the build, so one builds while the others wait
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if BINARY.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
+            return BINARY
+        stamp.unlink(missing_ok=True)
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (BUILD / "build.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or not BINARY.is_file():
+            raise LogicError(f"verilator build failed (log in {BUILD / 'build.log'}):\n{run.stderr[-2000:]}")
+        stamp.write_text(digest.hexdigest())
     return BINARY
 
 
