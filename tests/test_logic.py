@@ -133,3 +133,55 @@ def test_reset_test_finds_a_register_without_reset(tmp_path):
     assert "      dout       <= '0;\n" in text
     correction.write_text(text.replace("      dout       <= '0;\n", "", 1))
     assert logic_reset.parse(logic_reset.run(tmp_path / "broken", rtl)) == 10
+
+
+# logic bench
+
+def test_levels_follow_the_residue_sign():
+    levels = logic_bench.levels_of(2000.0, 1.0, offset=5.0)
+    # pattern 7 is t = (+1, +1, +1), so S = 3 and u = -3
+    assert levels[7] == 5.0 - 6000.0 - 27.0
+    assert levels[0] == 5.0 + 6000.0 + 27.0
+    assert levels[1] == 5.0 + 2000.0 + 1.0
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return logic_bench.Bench()
+
+
+def test_missing_model_cases_count_as_failures(bench, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic_bench, "CASES", tmp_path)
+    bench.failures = 0
+    bench.all()
+    out = capsys.readouterr().out
+    assert bench.failures == 2
+    assert "calibration_tt.toml is missing" in out
+
+
+@pytest.mark.parametrize("text", [
+    'name = "tt"\nlevels = [1, 2, 3, 4, 5, 6, 7, 8]\n',
+    'name = "tt"\nsource = "x"\nlevels = [1, 2]\nnoise = 1\nseed = 1\nalpha1 = 2000.0\nalpha3 = 1.0\n',
+    'name = tt\n',
+])
+def test_garbled_model_case_fails(bench, tmp_path, capsys, text):
+    path = tmp_path / "calibration_tt.toml"
+    path.write_text(text)
+    bench.failures = 0
+    bench.run("model case tt", lambda: bench.model_case(path))
+    assert bench.failures == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_model_case_is_judged_at_the_range_edge(bench, tmp_path, capsys):
+    path = tmp_path / "calibration_tt.toml"
+    levels = ", ".join(f"{level:.3f}" for level in logic_bench.levels_of(1991.2, 2.93))
+    case = f'name = "tt"\nsource = "test"\nlevels = [{levels}]\nnoise = 9.5\nseed = 7\nalpha3 = 2.93\n'
+    path.write_text(case + "alpha1 = 1991.2\n")
+    bench.failures = 0
+    bench.run("model case tt", lambda: bench.model_case(path))
+    assert bench.failures == 0
+    # a gain 0.1% away from the words moves the edge by about 0.064 LSB, and 0.3% by about 0.19
+    path.write_text(case + "alpha1 = 1997.2\n")
+    bench.run("model case tt", lambda: bench.model_case(path))
+    assert bench.failures == 1
