@@ -76,6 +76,17 @@ def test_nominal_words_recombine_exactly():
     assert codes.tolist() == [0, 0, 513, 512, 511, 1023, 1023, 386]
 
 
+def test_new_words_take_effect_without_a_reset(tmp_path):
+    rng = np.random.default_rng(6)
+    flash, residues = rng.integers(0, 9, 2000), rng.integers(-8192, 8192, 2000)
+    logic.write_numbers(tmp_path / "samples.txt", np.stack([flash, residues], axis=1))
+    lines = logic.run([f"reset {logic.RESET_CYCLES}", f"words {words.NOMINAL_ALPHA1} 0", "settle 1000",
+                       "words 96000 1280", "settle 1000", "convert samples.txt codes.txt"], tmp_path)
+    assert logic.fields(lines[2], "settle")["cycles"] > 100
+    difference = np.abs(logic.read_codes(tmp_path, len(flash)) - words.output_code(flash, residues, 96000, 1280))
+    assert difference.max() <= 1
+
+
 def test_conversion_rejects_bad_samples():
     with pytest.raises(LogicError):
         logic.convert([9], [0], words.NOMINAL_ALPHA1, 0)

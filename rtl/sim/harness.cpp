@@ -197,8 +197,9 @@ int main(int argc, char **argv) {
             if (!(words >> limit)) fail("settle needs a cycle limit");
             h.top->d1 = 0;
             h.set_residue(0);
+            // a change of the words reaches dout_valid three edges later, so wait that long first
             long cycles = 0;
-            while (!h.top->dout_valid) {
+            while (cycles < 3 || !h.top->dout_valid) {
                 if (cycles >= limit) fail("dout_valid did not rise in " + std::to_string(limit) + " cycles");
                 h.step();
                 ++cycles;
