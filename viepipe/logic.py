@@ -58,10 +58,10 @@ def build():
         if BINARY.is_file() and stamp.is_file() and stamp.read_text() == digest.hexdigest():
             return BINARY
         stamp.unlink(missing_ok=True)
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (BUILD / "build.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or not BINARY.is_file():
-            raise LogicError(f"verilator build failed (log in {BUILD / 'build.log'}):\n{run.stderr[-2000:]}")
+        compiled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (BUILD / "build.log").write_text(compiled.stdout + compiled.stderr)
+        if compiled.returncode != 0 or not BINARY.is_file():
+            raise LogicError(f"verilator build failed (log in {BUILD / 'build.log'}):\n{compiled.stderr[-2000:]}")
         stamp.write_text(digest.hexdigest())
     return BINARY
 
@@ -95,6 +95,8 @@ def check_calibration(result, samples):
     if result["samples"] != samples:
         raise LogicError(f"calibration emitted {result['samples']} samples, not {samples}")
     for key in ("missing", "stray_t", "valid_in_cal", "done_in_cal"):
+        if key not in result:
+            raise LogicError(f"calibration result without {key}")
         if result[key]:
             raise LogicError(f"calibration contract broken: {key} = {result[key]}")
 
@@ -118,7 +120,7 @@ def calibration_run(residues, folder):
     folder = Path(folder)
     write_numbers(folder / "residues.txt", residues)
     lines = run([f"reset {RESET_CYCLES}", f"calibrate residues.txt patterns.txt {CALIBRATION_LIMIT}"], folder)
-    result = fields(lines[-1], "calibration")
+    result = fields(lines[-1] if lines else [], "calibration")
     check_calibration(result, SAMPLES)
     patterns = np.loadtxt(folder / "patterns.txt", dtype=np.int64, ndmin=1)
     return result, patterns
