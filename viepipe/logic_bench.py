@@ -88,7 +88,7 @@ class Bench:
     def run(self, name, check):
         try:
             passed, message = check()
-        except (LogicError, CaseError, words.WordError, OSError, IndexError, KeyError, ValueError) as error:
+        except (LogicError, OSError, LookupError, ValueError) as error:
             passed, message = False, str(error)
         self.report(name, passed, message)
 
