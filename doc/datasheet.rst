@@ -11,7 +11,17 @@ two-stage Miller OTA with switched-capacitor CMFB amplifies the residue by 4 ont
 The residue amplifier ``ra`` is drawn in Magic (``signoff/ra.toml``: DRC, LVS, its loop
 on the extracted netlist and two planted faults), and every bench that includes it,
 the whole stage too, simulates its extracted netlist (see `Layout of the residue
-amplifier`_). The model and the logic are not built yet.
+amplifier`_).
+
+The amplifier is weak on purpose, so its gain error and third-order distortion are
+measured once at production test and cancelled in logic. In calibration mode the stage
+holds its input at zero and three +-1 sequences move the DAC by S = t1 + t2 + t3 units
+of delta/4. The correction logic (`Correction logic`_) correlates the back end's residue
+word with the sequences and with t1 t2 t3, freezes the two trim words alpha1 and alpha3,
+and in normal mode corrects the residue and recombines it with the flash code into 10
+bits. A behavioural model in Python (`Model`_) takes its parameters from block
+simulations of each corner and gives the SNDR and the calibration error, which are too
+long to simulate on transistors.
 
 Corners
 -------
@@ -54,6 +64,95 @@ S = t1 + t2 + t3 in calibration (0 in normal mode).
 Inside the stage, ``ra`` brings its OTA outputs out as ``otap`` and ``otan`` beside
 ``resp`` and ``resn`` (the feedback capacitors, the CMFB and the output equaliser).
 The stage joins them, and the loop-gain bench breaks the loop there.
+
+Correction logic
+----------------
+
+The harmonic distortion correction is synthesisable SystemVerilog (top module
+``viepipe_hdc`` in ``rtl/``) on the 2 MHz stage clock. Every register changes on the
+rising edge of ``clk``. Reset is asserted asynchronously and released through a
+two-flop synchroniser, so the logic leaves reset on the second rising edge after
+``rst_n`` rises. In calibration the logic drives ``cal`` and ``t`` and its estimator
+freezes two trim words. In normal mode the correction uses only the words on ``alpha1``
+and ``alpha3``, so the estimator stays idle in the field.
+
+===========  =========  =====  ==============================================================
+port         direction  width  meaning
+===========  =========  =====  ==============================================================
+clk          in         1      stage clock, 2 MHz
+rst_n        in         1      reset, active low
+cal_start    in         1      pulse: start a calibration of 2^18 samples
+cal          out        1      to the stage: calibration mode
+t            out        3      to the stage: t1..t3 for the coming cycle (1 is +1), registered
+cal_done     out        1      alpha1_est and alpha3_est are frozen and valid
+alpha1_est   out        18     estimated alpha1 word
+alpha3_est   out        16     estimated alpha3 word
+alpha1       in         18     alpha1 word used by the correction
+alpha3       in         16     alpha3 word used by the correction
+d1           in         8      flash9 thermometer code of the sample whose residue is on r
+r            in         14     residue word from the back end, two's complement
+dout         out        10     corrected output code
+dout_valid   out        1      dout holds a normal-mode conversion
+===========  =========  =====  ==============================================================
+
+Trim words
+~~~~~~~~~~
+
+The residue word r is the back end's reading of the amplifier output, 1.2 V/2^14 a
+step, so one DAC unit (delta/4 at the stage input) is 2048 steps at the nominal gain of
+4. With u the residue in DAC units at the stage input, the stage gives
+r = alpha1 u + alpha3 u^3.
+
+======  ===================================  ================================  ===============
+word    format                               meaning                           nominal
+======  ===================================  ================================  ===============
+alpha1  unsigned, 18 bits, 6 fractional      residue steps per DAC unit        131072 (2048.0)
+alpha3  two's complement, 16 bits, 6 frac.   residue steps per DAC unit cubed  0
+======  ===================================  ================================  ===============
+
+The output is ``dout = 128 p + 32 u``, rounded half up and clipped to 0..1023, with p the
+number of d1 bits set, ``u = v - (alpha3/alpha1) v^3`` and ``v = r/alpha1``. With the
+nominal words the correction is off and the output is ``128 p + r/64`` exactly. The
+correction supports alpha1 from 1024 to 4096 (words below 2^16 are taken as 1024) and
+abs(alpha3/alpha1) up to about 1/32. Inside that range dout is within one code of the
+real-number result, and at most 0.14% of samples are one code off (10^6 random samples
+a word pair in Verilator against the real-number correction).
+
+Calibration and trim
+~~~~~~~~~~~~~~~~~~~~
+
+The host pulses ``cal_start`` (at least two cycles after reset), and ``cal`` then stays
+high for 2^18 cycles while ``t`` steps through the sequences. Each aligned block of 8
+cycles holds every pattern of t1..t3 once, in an order chosen by a 16-bit LFSR, so the
+sequences have no cross-moments and offset and even orders cancel exactly. The residue
+of the pattern driven in cycle k must arrive on ``r`` in cycle k + 3 (parameter
+``LATENCY``). The estimator accumulates r (7 t1 t2 t3 - 2 S) and -r t1 t2 t3, which gives
+
+    alpha3 = -sum(r t1 t2 t3) / (6 N)
+    alpha1 = -sum(r (t1 + t2 + t3)) / (3 N) - 7 alpha3
+
+with N = 2^18, rounded half up to 6 fractional bits and saturated to their formats.
+``cal_done`` rises 2^18 + 29 cycles after the ``cal_start`` edge (131 ms at 2 MS/s),
+and the words hold until the next ``cal_start``. Reset clears them. Outside calibration
+``cal`` is low and ``t`` is 0.
+
+Production test calibrates each part once at 27 C and 1.2 V, reads ``alpha1_est`` and
+``alpha3_est`` when ``cal_done`` is high, and stores them in the microcontroller's
+non-volatile memory. At every power-up the firmware drives the stored words on
+``alpha1`` and ``alpha3`` and leaves ``cal_start`` low. The logic computes a reciprocal
+and a cubic factor from the words sequentially, and ``dout_valid`` rises 115 cycles
+after reset or after a change of the words. ``dout_valid`` is low during calibration.
+``logic_bench`` runs this sequence (calibrate, reset, load the saved words, convert with
+the estimator idle).
+
+==========================================  =========================================
+path                                        delay
+==========================================  =========================================
+d1 and r registered to dout                 one clock cycle
+pattern on t to its residue on r            3 cycles (LATENCY)
+cal_start to cal_done                       2^18 + 29 cycles
+new trim words or reset to dout_valid       115 cycles
+==========================================  =========================================
 
 Start-up of the benches
 -----------------------
@@ -301,14 +400,14 @@ output common-mode error spreads from 0.8 to 12.1 mV.
 
 Whole stage with mismatch (``stage1``, 3 samples at tt, from the same run):
 
-======  ====================  ==========  ==========
-sample  conversion error       rms (LSB6)  power (mW)
-======  ====================  ==========  ==========
-none    0.572 LSB6            0.336       0.236
-1       0.622 LSB6            0.369       0.247
-2       0.766 LSB6            0.412       0.253
-3       0.622 LSB6            0.365       0.233
-======  ====================  ==========  ==========
+======  =======================  ==========  ==========
+sample  conversion error (LSB6)  rms (LSB6)  power (mW)
+======  =======================  ==========  ==========
+none    0.572                    0.336       0.236
+1       0.622                    0.369       0.247
+2       0.766                    0.412       0.253
+3       0.622                    0.365       0.233
+======  =======================  ==========  ==========
 
 Every sample met the conversion row (1.0 LSB6), and the calibration cycles read exact in
 all three.
