@@ -61,13 +61,15 @@ Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs pas
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the sign-off command `signoff`, which come with the chip-design machine this project runs on. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) and the sign-off command `signoff`, which come with the chip-design machine this project runs on, and Python with numpy and scipy (`make setup` installs these). `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 | command | what it does |
 |---|---|
 | `make stage1` | the main job: installs the Python packages, netlists the schematics and runs the whole stage on transistors at the typical corner, printing its conversion error and power |
 | `make test` | installs the same, draws `ra`, runs the Python tests, then `signoff run` on each configuration in `signoff/` (`viepipe.toml` over every corner, `ra.toml` with DRC, LVS and the planted faults), and prints each bench's run time and the open items |
 | `make layout` | draws `ra` with Magic into `build/layout/ra.gds` |
+| `make trim` | the trim procedure: calibration of the model through the estimator in Verilator at 27 C and 1.2 V on each process (tt, ss, ff), written into `doc/trim_words.csv`, which the datasheet and the `model` bench read |
+| `make plots` | the datasheet's plots, from the runs that the datasheet names |
 | `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, and the design-review records |
 
 `bash .ci/run` does what CI does: `make setup` and `make test` with an empty home folder.
@@ -80,9 +82,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the 
 | `spice/` | hand-written levels above the cells: `flash9`, `flash17`, `dac33`, `stage1` |
 | `layout/` | `ra.tcl`, the Magic script that draws the residue amplifier, and two small KLayout scripts (EXTBlock layer on the resistors, picture) |
 | `benches/` | ngspice testbenches, one for each row of the specification, and the recorded runs in `benches/records.toml` |
-| `viepipe/` | measurements that run after a bench (conversion error, linearity fit), with tests in `tests/` |
+| `viepipe/` | measurements that run after a bench (conversion error, linearity fit, agreement), the behavioural model and its bench, the trim procedure, and the drivers of the logic's benches, with tests in `tests/` |
+| `rtl/` | the correction logic in SystemVerilog (sequence generator, estimator, correction) and its Verilator harness |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC and the script that runs the stock flow and reads its slack |
 | `signoff/` | the sign-off configurations (`viepipe.toml` for the stage, `ra.toml` for the drawn residue amplifier), the locked limits and the list of open items |
-| `tests/` | tests of the measurements and netlists; `tests/faults/` holds the planted faults, patches that sign-off applies to a copy |
+| `tests/` | tests of the measurements, the model, the logic and the netlists; `tests/faults/` holds the planted faults, patches that sign-off applies to a copy, `tests/cases/` the calibration cases that the model writes for the logic bench, and `tests/logic/` the Icarus reset testbench |
 | `doc/` | datasheet, design review and design notes |
 
 The logic cells are one set named by function and drive. The number after the name is the drive in units of the smallest inverter (0.3 um NMOS), rounded to a power of two. Every device in them has l = 0.13 um.
