@@ -26,11 +26,12 @@ def ideal_residue(vin, flash, pattern):
     return GAIN * (vin - dac(flash, pattern))
 
 
-def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None):
+def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0):
     """An ideal stage's run in the columns of the stage1 deck, with its residue held until phi2e falls.
 
     lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
-    flash decide the lower code, as an offset would.
+    flash decide the lower code, as an offset would. lag makes the stage hold the input that long before
+    its instant, as a sampling network that tracks behind the source does.
     """
     cycles = warmup + normal + calibration
     time = np.arange(0, FIRST + (cycles + 0.6) * PERIOD, 0.25e-9)
@@ -55,7 +56,7 @@ def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=
                 columns[f"v(t{bit + 1})"][after] = VDD * ((pattern >> bit) & 1)
             sampled, flash = 0.0, 4
         else:
-            sampled = float(vin_at(instant))
+            sampled = float(vin_at(instant - lag))
             if cycle == lower_code_at:
                 vin[(time > rise) & (time < rise + PERIOD)] = 0.0755
                 sampled = 0.0755
@@ -134,3 +135,13 @@ def test_unequal_lengths_and_bad_gain_fail():
         agreement.residue_rms_pct([0.1, 0.2], [0.1], GAIN)
     with pytest.raises(MeasurementError):
         agreement.residue_rms_pct([0.1], [0.1], 0.0)
+
+
+def test_sampling_lag_is_taken_before_the_instant():
+    table = run_table(lag=0.6e-9)
+    *_, with_lag = agreement.compare(table, VDD, ideal_residue, GAIN, lag=0.6e-9)
+    *_, without = agreement.compare(table, VDD, ideal_residue, GAIN)
+    *_, wrong_way = agreement.compare(table, VDD, ideal_residue, GAIN, lag=-0.6e-9)
+    assert with_lag == pytest.approx(0.0, abs=1e-4)
+    assert without > 0.03
+    assert wrong_way > 1.8 * without
