@@ -223,7 +223,7 @@ def main():
 
     model.save(corner.folder / model.RECORD_NAME, parameters, trim_parameters, {
         "corner": corner.name, "process": corner.process, "seed": MODEL_SEED,
-        "run": f"signoff sim, bench model, corner {corner.name}",
+        "run": f"signoff sim signoff/viepipe.toml model --corner {corner.name}",
         "netlist": "extracted ra" if "extracted" in corner.netlist.read_text()[:2000] else "schematic ra",
         "own_words": list(own_words), "table_words": list(table[:2]),
     })
