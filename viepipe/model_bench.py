@@ -19,7 +19,7 @@ TRANSFER_FILE = "model_transfer.txt"
 
 MODEL_SEED = 1
 CALIBRATION_SEED = 7
-SPICE_MINUTES = 25
+SPICE_MINUTES = 15
 PARALLEL_RUNS = 2
 
 # An rppd whose value moves by less than this over more than 10 K has not taken the temperature.
