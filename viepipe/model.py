@@ -84,14 +84,14 @@ def subcircuit_lines(text, cell):
     lines = re.sub(r"\n\+", " ", text).split("\n")
     body, depth = None, 0
     for line in lines:
-        words_ = line.split()
-        if not words_ or line.lstrip().startswith("*"):
+        tokens = line.split()
+        if not tokens or line.lstrip().startswith("*"):
             continue
-        keyword = words_[0].lower()
+        keyword = tokens[0].lower()
         if keyword == ".subckt":
             if body is not None:
                 depth += 1
-            elif len(words_) > 1 and words_[1].lower() == cell.lower():
+            elif len(tokens) > 1 and tokens[1].lower() == cell.lower():
                 body = []
             continue
         if keyword == ".ends" and body is not None:
