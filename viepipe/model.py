@@ -205,10 +205,10 @@ class Dac:
         signs = np.where(group < np.asarray(flash)[..., None], 1, -1)
         if sequences is not None:
             sequences = np.asarray(sequences)
-            for index in range(SEQUENCE_UNITS):
-                raised = sequences[..., index] > 0
-                signs[..., MID_CODE * GROUP_SIZE + index] = np.where(raised, 1, signs[..., MID_CODE * GROUP_SIZE + index])
-                signs[..., (MID_CODE - 1) * GROUP_SIZE + index] = np.where(raised, signs[..., (MID_CODE - 1) * GROUP_SIZE + index], -1)
+            lifted = MID_CODE * GROUP_SIZE + np.arange(SEQUENCE_UNITS)
+            dropped = (MID_CODE - 1) * GROUP_SIZE + np.arange(SEQUENCE_UNITS)
+            signs[..., lifted] = np.where(sequences > 0, 1, signs[..., lifted])
+            signs[..., dropped] = np.where(sequences < 0, -1, signs[..., dropped])
         return signs
 
     def volts(self, flash, sequences=None):
