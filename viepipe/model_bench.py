@@ -1,6 +1,7 @@
 """The model bench: block simulations of ra at the corner and at the trim condition, then the model's figures."""
 
 import csv
+import fcntl
 import math
 import os
 import sys
@@ -152,7 +153,12 @@ def logic_module():
         from viepipe import logic
     except ImportError as error:
         raise BenchError(f"the logic is missing: {error}") from None
-    logic.build()
+    # Corners run side by side, and each would otherwise compile the harness into the same folder.
+    lock = spice.ROOT / "build" / "verilator.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        logic.build()
     return logic
 
 
