@@ -1,6 +1,7 @@
 """The model bench: block simulations of ra at the corner and at the trim condition, then the model's figures."""
 
 import csv
+import fcntl
 import math
 import os
 import sys
@@ -19,7 +20,7 @@ TRANSFER_FILE = "model_transfer.txt"
 
 MODEL_SEED = 1
 CALIBRATION_SEED = 7
-SPICE_MINUTES = 25
+SPICE_MINUTES = 15
 PARALLEL_RUNS = 2
 
 # An rppd whose value moves by less than this over more than 10 K has not taken the temperature.
@@ -152,7 +153,12 @@ def logic_module():
         from viepipe import logic
     except ImportError as error:
         raise BenchError(f"the logic is missing: {error}") from None
-    logic.build()
+    # Corners run side by side, and each would otherwise compile the harness into the same folder.
+    lock = spice.ROOT / "build" / "verilator.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        logic.build()
     return logic
 
 
@@ -223,7 +229,7 @@ def main():
 
     model.save(corner.folder / model.RECORD_NAME, parameters, trim_parameters, {
         "corner": corner.name, "process": corner.process, "seed": MODEL_SEED,
-        "run": f"signoff sim, bench model, corner {corner.name}",
+        "run": f"signoff sim signoff/viepipe.toml model --corner {corner.name}",
         "netlist": "extracted ra" if "extracted" in corner.netlist.read_text()[:2000] else "schematic ra",
         "own_words": list(own_words), "table_words": list(table[:2]),
     })
