@@ -128,7 +128,8 @@ records: race timing metastable decision
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
 	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
 
-# trim words at 27 C and 1.2 V on each process, into doc/trim_words.csv; the harness is built once first
+# trim words at 27 C and 1.2 V on each process, into doc/trim_words.csv and the datasheet table beside it;
+# the harness is built once first
 trim: setup netlists layout
 	$(PYTHON) -c 'from viepipe import logic; logic.build()'
 	signoff sim $(RECORDS) trim --corner trim_tt,trim_ss,trim_ff -j 3 --out build/records/trim

@@ -117,13 +117,16 @@ def main(argv=None):
                         help="a model bench run folder")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
-    if not arguments.residue or not arguments.loop or not arguments.model:
-        parser.error("give at least one --residue, --loop and --model run")
+    if not (arguments.residue or arguments.loop or arguments.model):
+        parser.error("give at least one --residue, --loop or --model run")
     out = Path(arguments.out)
-    residue_transfer(arguments.residue, out / "residue_transfer.png")
-    loop_gain(arguments.loop, out / "loop_gain.png")
-    correction(arguments.model, out / "correction.png")
-    spectrum(arguments.model, out / "spectrum.png")
+    if arguments.residue:
+        residue_transfer(arguments.residue, out / "residue_transfer.png")
+    if arguments.loop:
+        loop_gain(arguments.loop, out / "loop_gain.png")
+    if arguments.model:
+        correction(arguments.model, out / "correction.png")
+        spectrum(arguments.model, out / "spectrum.png")
     return 0
 
 
