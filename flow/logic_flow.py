@@ -197,7 +197,7 @@ def main():
         print(f"logic_flow: {error}", file=sys.stderr)
         return 1
 
-    print("power: report_power at the typical corner (typ_1p20V_25C), 2 MHz clock, default activity")
+    print("power: report_power at typ_1p20V_25C, 2 MHz clock, 0.1 transitions a cycle on every net")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -21,6 +21,9 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 
 if { $::env(FLOW_POWER) } {
+  # Vectorless propagation through the multipliers' XOR trees gives toggle densities far above one a
+  # cycle (about 90 mW at 2 MHz), so every net gets 0.1 transitions a clock period instead.
+  set_power_activity -global -activity 0.1 -duty 0.5
   report_power -digits 6
 
   # standard cells without fillers
