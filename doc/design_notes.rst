@@ -237,6 +237,59 @@ Outermost flash17 thresholds follow the output common mode
    gave wrong codes. The residue amplifier now holds its output common mode within
    about 8 mV (see the CMFB notes).
 
+Model and logic
+---------------
+
+Model residue off by 1.3% of the input
+   The first model took every cap_cmim at 1.5 fF/um2 of area alone, which made Cs
+   1.3% larger than the 32 DAC units (1998 um2 against 1972 um2), so the model's
+   residue moved by up to 7 mV for a full-scale input while the transistors' did not.
+   The kit's model card adds 0.04 fF/um of edge, which the small units have much more
+   of, and with it Cs/Cdac is 1.0021. The model reads both terms.
+
+Agreement missed where the sampling network is slow
+   The agreement bench first took the input at the phi1e fall itself and missed its
+   row at slow (0.187% of full scale), slow_cold (0.108%) and fast_hot (0.122%). The
+   samples near the input's zero crossings were off by up to 4 mV: the bootstrap switch
+   and the source impedance let the sampled charge lag the source by 0.4 to 1.3 ns,
+   most at slow and slow_cold. The bench now runs ``blk_bootstrap`` at the same corner
+   and the model takes the input that lag before each instant (0.009% to 0.090%).
+
+Agreement deck held the cells twice
+   The stage1 deck includes its cells through ``benches/lib/stage1_cells.inc``, which
+   the command runner kept whole next to the signoff netlist, so ngspice stopped on a
+   device defined twice. The runner now writes out an include that brings cell
+   netlists in place, filtered like the deck itself.
+
+Calibration start lost after reset
+   The two-flop reset synchroniser holds the logic in reset for two edges after
+   ``rst_n`` rises, so a ``cal_start`` pulse in that time was ignored. The harness
+   waits two edges, and the datasheet gives the rule for the host.
+
+RTL that Icarus did not elaborate
+   Icarus refused an enum assigned from a conditional expression and warned on
+   functions inside ``always_comb``. The RTL uses if/else and plain assignments there.
+
+Conversions on stale constants
+   After new trim words, ``dout_valid`` takes three edges to fall, and a first
+   harness settled on the old value and converted with the old constants. It now
+   waits at least three edges, and a test loads new words without a reset.
+
+Harness builds side by side
+   The model and logic benches of several corners built the Verilator harness into
+   one folder at once. The build now takes a lock and a stamp of its sources.
+
+Cell count of the correction
+   The first RTL had 8928 generic cells. Narrower multipliers and an estimator that
+   accumulates the two numerators directly, r (7 t1 t2 t3 - 2 S) and -r t1 t2 t3,
+   brought it to 7301 (11034 placed standard cells after the flow's timing-driven
+   synthesis).
+
+Power estimate of the flow
+   The flow's vectorless power propagated switching through the multipliers' XOR trees
+   and gave 92 mW at typical. ``flow/logic_flow.py`` sets 0.1 transitions a clock
+   period on every net, an assumption that the datasheet states.
+
 Flow
 ----
 
