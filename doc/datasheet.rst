@@ -299,6 +299,154 @@ Comparators, schematic with the kit's mismatch models:
      - 0.25 uA
      - same run
 
+Model, calibration and agreement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's figures come from |sim| ``model --corner tt,slow,slow_cold,fast,fast_hot``
+on commit c2d88f7, with ``ra`` extracted and the other cells' capacitors from their
+schematics (`Model`_ says what it contains). SNDR is taken with the trim words of the
+corner's process from ``make trim`` (`Trim procedure`_) and again with the correction
+off. The noise figures are estimates from ``.noise`` and from the netlist's capacitors.
+
+=========================================  =======  =======  =========  =======  ========  ==================
+figure (model)                             tt       slow     slow_cold  fast     fast_hot  row (target)
+=========================================  =======  =======  =========  =======  ========  ==================
+SNDR after trim (dB)                       59.78    59.63    59.88      59.94    58.91     >= 58 (stretch 60)
+SNDR with the correction off (dB)          59.32    59.20    59.96      59.09    57.10     printed
+calibration error at x = +-delta/2 (LSB)   0.054    0.054    0.054      0.054    0.054     <= 0.1
+fifth-order bias, predicted (LSB)          -0.0001  -0.0001  -0.0001    -0.0002  -0.0002
+alpha1 drift from 27 C, 1.2 V (%)          0        -0.029   +0.148     -0.019   -0.358    (0.2)
+alpha3 drift (steps per unit cubed)        0        -0.009   -0.285     +0.001   -0.130
+bench's own trim words against the table   equal    equal    equal      equal    equal
+amplifier noise, input-referred (uV)       135.5    145.4    116.8      126.8    154.7     (70 at 105 C)
+kT/C noise, input-referred (uV)            96.7     108.6    85.3       85.3     108.6     (108 at 105 C)
+total noise, input-referred (uV)           166.5    181.5    144.6      152.8    189.0
+=========================================  =======  =======  =========  =======  ========  ==================
+
+The calibration error (0.054 LSB) comes mostly from the mismatch of the six sequence
+units, which the estimator takes for gain: the words of tt are 2041.73 steps per unit
+against 2043.47 from the least-squares fit of the transistor transfer. The correction
+matters most at fast_hot, where the loop gain is lowest (1.8 dB of SNDR). At slow_cold
+the closed-loop gain drifts up by 0.15% from the trim condition and the words of ss
+leave a slightly larger gain error than the nominal words, so the trimmed SNDR is
+0.07 dB below the untrimmed one there. The stretch of 60 dB is missed at every corner
+because the amplifier noise is about twice the plan's budget (see the design notes,
+Noise against power).
+
+.. image:: correction.png
+   :alt: error of the corrected residue against the amplifier input, tt and fast_hot,
+         trimmed and with the correction off
+
+.. image:: spectrum.png
+   :alt: output spectrum of the model at -1 dBFS near Nyquist, tt and fast_hot, trimmed
+         and with the correction off
+
+The plots come from the model runs of tt and fast_hot above (``doc/plots.py --model``):
+the residue word of the fitted transfer without noise, corrected with the trim words and
+with the correction off, and the 4096-sample record's spectrum. The shaded band is the
+residue range of normal mode.
+
+Agreement with the transistors (``agreement``, 8 normal and 4 calibration samples of the
+whole stage, residue RMS difference input-referred, as a share of full scale):
+
+=============================  ======  ======  =========  ======  ========  =======
+figure                         tt      slow    slow_cold  fast    fast_hot  row
+=============================  ======  ======  =========  ======  ========  =======
+model against transistors (%)  AGREE_TT  AGREE_SLOW  AGREE_SC  AGREE_FAST  AGREE_FH  <= 0.1
+sampling lag (ps)              546     1027    1282       368     580
+=============================  ======  ======  =========  ======  ========  =======
+
+AGREEMENT_RUN
+
+Correction logic (`Correction logic`_), from |sim| ``logic_bench logic_reset`` on commit
+c2d88f7 and FLOW_RUN:
+
+====================================  ===================  ===========
+figure                                value                row
+====================================  ===================  ===========
+logic bench failures                  0                    0
+unknown outputs after reset (Icarus)  0                    0
+route violations                      FLOW_ROUTE           0
+setup slack, slow (ns)                FLOW_SS              >= 0
+hold slack, slow (ns)                 FLOW_HS              >= 0
+setup slack, fast (ns)                FLOW_SF              >= 0
+hold slack, fast (ns)                 FLOW_HF              >= 0
+standard cells                        FLOW_CELLS
+cell area (um2)                       FLOW_AREA
+power at 2 MHz, typical (uW)          FLOW_POWER
+====================================  ===================  ===========
+
+The flow runs the kit's stock OpenROAD scripts from synthesis to the final layout with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, and times the routed
+layout with the flow's extracted parasitics and a 5% derate, one corner at a time. The
+power comes from ``report_power`` at the typical corner with 0.1 transitions a clock
+period assumed on every net, not from a simulated activity. It is not part of the
+stage's power row, which covers the transistors.
+
+The logic bench checks, in Verilator: all 32768 aligned blocks of 8 hold every pattern
+once; a noise-free linear residue gives alpha3 = 0 and alpha1 exact; three cubic
+residues and one with an offset and a second order give their exact words; the
+estimator's rounding and clamps; the model's cases at tt and fast_hot give edge errors of
+0.054 and 0.057 LSB; calibrate, reset, load the saved words and convert (400 codes, none
+off); 20000 random samples for each of three word pairs within one code of the
+real-number correction; and the correction off equal to 128 p + r/64.
+
+Model
+-----
+
+``viepipe/model.py`` converts sample by sample with parameters that the ``model`` bench
+takes at each corner from block simulations in the same run:
+
+==============================  ==========================================================
+effect                          source of its parameters
+==============================  ==========================================================
+bottom-plate sampling, kT/C     differential input-referred variance 2 kT (1/Cs + Csum/Cs^2),
+                                Csum = Cs + Cdac + Cf + Cp being the summing node that phi1e
+                                resets. Cs, the DAC unit and Cf are the cap_cmim devices of
+                                ``sample_caps``, ``dac_unit`` and ``ra`` in the simulated
+                                netlist, with the kit's area and edge terms (1.5 fF/um2 and
+                                0.04 fF/um, cmim_core of the kit's model card). Cp is their
+                                wire loads on the summing node plus the 300 fF wiring
+                                estimate of the ra benches.
+flash9                          thresholds at +-75, +-225, +-375 and +-525 mV with 10 mV rms
+                                offsets (the specification's limit), seed 1
+DAC                             32 units a side, segmented as drawn, each with a mismatch of
+                                1%/sqrt(area in um2) (0.13% for the 61.6 um2 unit); Cs has
+                                its own draw, and the amplifier input is
+                                x = (Cs/Cdac) vin - V_DAC
+residue amplifier               fifth-order polynomial fitted to the transfer of the extracted
+                                ``ra`` at 2 MS/s (13 levels over +-0.75 delta), at the corner
+                                and at 27 C, 1.2 V of the same process
+amplifier noise                 Gaussian, input-referred, from ``.noise`` of ``ra`` held in
+                                phi2 (an estimate, since ngspice has no periodic noise
+                                analysis)
+back end                        flash17 with 10 mV rms offsets and ideal stages beyond it,
+                                giving the 14-bit residue word
+correction and recombination    the RTL in Verilator, bit for bit
+==============================  ==========================================================
+
+SNDR is taken at -1 dBFS from a coherent record of 4096 samples at fin = 2039/4096 fs
+(998 kHz), once with the trim words of the corner's process and once with the
+correction off. The calibration error is that of the model's own 2^18-sample calibration
+through the estimator at 27 C and 1.2 V, against the least-squares gain-plus-cubic fit
+of the transistor transfer over +-0.75 delta at the same condition, at the residue edge
+(x = +-delta/2). The calibration noise uses seed 7.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+``make trim`` simulates the extracted ``ra`` through signoff at 27 C and 1.2 V on tt, ss
+(wcs passives) and ff (bcs passives), fits the model, takes the eight calibration levels
+from it (input at zero, DAC at mid code, the six sequence units with their mismatch),
+adds the amplifier and kT/C noise and runs 2^18 calibration samples through the
+estimator in Verilator. It writes the frozen words into ``doc/trim_words.csv``, which
+this table shows. The ``model`` bench converts each corner with the words of its own
+process (tt for tt, ss for slow and slow_cold, ff for fast and fast_hot), and prints the
+difference between its own calibration's words and the table's, which is 0 while the
+table is current.
+
+.. include:: trim_words.rst
+
 Layout of the residue amplifier
 -------------------------------
 
