@@ -10,7 +10,7 @@ viepipe is the first stage of a 10-bit, 2 MS/s pipelined ADC for a microcontroll
                      └──> d1[7:0]       clk ──> clockgen ──> phi1, phi1e, phi2, phi2e, c9, c17
 ```
 
-Every analog block is on transistors: xschem schematics of the kit's devices with estimated wire loads (for `ra`, whose own were dropped for its layout, only on the nets that join it to the stage), simulated in ngspice at the five locked corners. The residue amplifier is also drawn in Magic (`layout/ra.tcl`), and every bench that includes it, the whole stage too, simulates its extracted netlist. The behavioural model, the calibration logic and the trim procedure are not built yet. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
+Every analog block is on transistors: xschem schematics of the kit's devices with estimated wire loads (for `ra`, whose own were dropped for its layout, only on the nets that join it to the stage), simulated in ngspice at the five locked corners. The residue amplifier is also drawn in Magic (`layout/ra.tcl`), and every bench that includes it, the whole stage too, simulates its extracted netlist. The calibration and correction logic is SystemVerilog (`rtl/`), simulated in Verilator and Icarus and taken through the kit's stock OpenROAD flow, and a behavioural model in Python (`viepipe/model.py`) takes its parameters from block simulations at each corner and gives the SNDR and the calibration error. `doc/datasheet.rst` has the full tables and the runs that made them, `doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the design failures met so far.
 
 ## Results
 
@@ -35,10 +35,15 @@ Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (
 | departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | schematic | 0.0001 | 0.0055 | 0.0195 | 0.0017 | 0.0050 |
 |  |  | extracted | 0.0009 | 0.0113 | 0.0162 | 0.0013 | 0.0067 |
 | flash comparator offset sigma, outermost flash9, 30 samples (`comparator_offset`) | <= 10 mV | schematic | 5.5 |  |  |  |  |
-| SNDR after trim, model (`sndr_trimmed`) | >= 58 dB |  | not built |  |  |  |  |
-| calibration error at the residue edge (`calibration`) | <= 0.1 LSB |  | not built |  |  |  |  |
-| model against transistors (`model_agreement`) | <= 0.1 % |  | not built |  |  |  |  |
-| logic bench, reset, flow (seven rows) | 0 failures, slack >= 0 |  | not built |  |  |  |  |
+| SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.78 | 59.63 | 59.88 | 59.94 | 58.91 |
+| SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.32 | 59.20 | 59.96 | 59.09 | 57.10 |
+| calibration error at the residue edge (`calibration`) | <= 0.1 LSB | model and logic in Verilator | 0.054 | 0.054 | 0.054 | 0.054 | 0.054 |
+| model against transistors (`model_agreement`) | <= 0.1 % | model and whole stage, extracted ra | AGREE_TT | AGREE_SLOW | AGREE_SC | AGREE_FAST | AGREE_FH |
+| logic bench failures (`logic_bench`) | 0 | RTL in Verilator | 0 |  |  |  |  |
+| unknown outputs after reset (`logic_reset`) | 0 | RTL in Icarus | 0 |  |  |  |  |
+| route violations (`logic_route`) | 0 | OpenROAD flow | FLOW_ROUTE |  |  |  |  |
+| setup / hold slack at slow, 5% derate (`logic_setup_slow`, `logic_hold_slow`) | >= 0 ns | OpenROAD flow | FLOW_SS / FLOW_HS |  |  |  |  |
+| setup / hold slack at fast, 5% derate (`logic_setup_fast`, `logic_hold_fast`) | >= 0 ns | OpenROAD flow | FLOW_SF / FLOW_HF |  |  |  |  |
 
 Design targets of the plan, printed beside the rows:
 
@@ -55,7 +60,7 @@ Design targets of the plan, printed beside the rows:
 | amplifier noise, input-referred, .noise estimate (uV rms) | <= 70 at 105 C | schematic | 136 | 146 | 117 | 127 | 155 |
 |  |  | extracted | 135 | 145 | 117 | 127 | 155 |
 
-The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. Its first drawn version held the output common mode 36 mV above vcm (clock gate stubs beside the CMFB's refresh nodes, see the design notes), and the whole stage missed the conversion row with it; the layout was mended. The plan's targets for noise, gain drift at fast_hot and the common-mode error at fast are missed and stand in `signoff/pending`. The model, the calibration logic and the trim procedure are not built yet.
+The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. Its first drawn version held the output common mode 36 mV above vcm (clock gate stubs beside the CMFB's refresh nodes, see the design notes), and the whole stage missed the conversion row with it; the layout was mended. The plan's targets for noise, gain drift at fast_hot and the common-mode error at fast are missed and stand in `signoff/pending`, as does the 60 dB SNDR stretch (58.9 to 59.9 dB in the model), which the amplifier noise holds back.
 
 Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block meets its rows (`make crossings` on commit c62dbc4: `ra` extracted, the other cells on their schematics). With the kit's mismatch models at tt (the runs of `make mismatch` on commit c62dbc4, fixed seeds, `ra` extracted, the other cells on their schematics), the departure from the fit stays at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converts with at most 0.766 LSB6 in 3 samples of `stage1`.
 
