@@ -77,12 +77,12 @@ test: setup netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory times pending; exit $$status
 
-# run time of every bench and corner of the last signoff run, from its deck's and its log's times
+# run time of every bench and corner of the last signoff run, from its deck's (or command's) and its log's times
 times:
 	@echo "Bench run times (s):"
-	@find build/signoff/*/spec -name run.log | sort | while read log; do \
-	    folder=$$(dirname $$log); \
-	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$folder/run.sp) ))"; done
+	@find build/signoff/*/spec \( -name run.log -o -name command.log \) | sort | while read log; do \
+	    folder=$$(dirname $$log); start=$$folder/run.sp; test -f $$start || start=$$log.cmd; \
+	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$start) ))"; done
 
 # datasheet plots of ra at tt (residue transfer and loop gain, schematic and extracted layout), of the model
 # at tt and fast_hot (correction and spectrum) and the picture of the layout; matplotlib is needed for these alone
