@@ -359,21 +359,21 @@ sampling lag (ps)              546     1027    1282       368     580
 AGREEMENT_RUN
 
 Correction logic (`Correction logic`_), from |sim| ``logic_bench logic_reset`` on commit
-c2d88f7 and FLOW_RUN:
+c2d88f7 and |sim| ``logic_flow`` on the same commit (28 minutes with ``NUM_CORES=3`` beside other runs):
 
 ====================================  ===================  ===========
 figure                                value                row
 ====================================  ===================  ===========
 logic bench failures                  0                    0
 unknown outputs after reset (Icarus)  0                    0
-route violations                      FLOW_ROUTE           0
-setup slack, slow (ns)                FLOW_SS              >= 0
-hold slack, slow (ns)                 FLOW_HS              >= 0
-setup slack, fast (ns)                FLOW_SF              >= 0
-hold slack, fast (ns)                 FLOW_HF              >= 0
-standard cells                        FLOW_CELLS
-cell area (um2)                       FLOW_AREA
-power at 2 MHz, typical (uW)          FLOW_POWER
+route violations                      0           0
+setup slack, slow (ns)                389.26              >= 0
+hold slack, slow (ns)                 0.233              >= 0
+setup slack, fast (ns)                395.60              >= 0
+hold slack, fast (ns)                 0.098              >= 0
+standard cells                        11034
+cell area (um2)                       126480
+power at 2 MHz, typical (uW)          118
 ====================================  ===================  ===========
 
 The flow runs the kit's stock OpenROAD scripts from synthesis to the final layout with
