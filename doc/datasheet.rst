@@ -349,14 +349,23 @@ residue range of normal mode.
 Agreement with the transistors (``agreement``, 8 normal and 4 calibration samples of the
 whole stage, residue RMS difference input-referred, as a share of full scale):
 
-=============================  ======  ======  =========  ======  ========  =======
+=============================  ======  ======  =========  ======  ========  ======
 figure                         tt      slow    slow_cold  fast    fast_hot  row
-=============================  ======  ======  =========  ======  ========  =======
-model against transistors (%)  AGREE_TT  AGREE_SLOW  AGREE_SC  AGREE_FAST  AGREE_FH  <= 0.1
+=============================  ======  ======  =========  ======  ========  ======
+model against transistors (%)  0.0372  0.0799  0.0904     0.0086  0.0525    <= 0.1
 sampling lag (ps)              546     1027    1282       368     580
-=============================  ======  ======  =========  ======  ========  =======
+run time (s)                   1073    1218    1347       1349    1299
+=============================  ======  ======  =========  ======  ========  ======
 
-AGREEMENT_RUN
+The agreement figures come from |sim| ``agreement --corner tt`` on commit 4ca6270 and
+|sim| ``agreement --corner slow,slow_cold,fast,fast_hot -j 4`` on commit ce1c158, with
+the same agreement code; ``ra`` is extracted in both the stage and the model's transfer.
+The model takes each sample's input a sampling lag before its phi1e instant, the lag of
+the bootstrap switch and the source behind the input that ``blk_bootstrap`` measures at
+the same corner. Without that lag the figure was 0.187% at slow and 0.122% at fast_hot
+(see the design notes). The largest sample differences are about 1.5 mV input-referred,
+on samples near the input's zero crossings, where a sampling-instant error of 0.5 ns
+shows most.
 
 Correction logic (`Correction logic`_), from |sim| ``logic_bench logic_reset`` on commit
 c2d88f7 and |sim| ``logic_flow`` on the same commit (28 minutes with ``NUM_CORES=3`` beside other runs):
@@ -366,11 +375,11 @@ figure                                value                row
 ====================================  ===================  ===========
 logic bench failures                  0                    0
 unknown outputs after reset (Icarus)  0                    0
-route violations                      0           0
-setup slack, slow (ns)                389.26              >= 0
-hold slack, slow (ns)                 0.233              >= 0
-setup slack, fast (ns)                395.60              >= 0
-hold slack, fast (ns)                 0.098              >= 0
+route violations                      0                    0
+setup slack, slow (ns)                389.26               >= 0
+hold slack, slow (ns)                 0.233                >= 0
+setup slack, fast (ns)                395.60               >= 0
+hold slack, fast (ns)                 0.098                >= 0
 standard cells                        11034
 cell area (um2)                       126480
 power at 2 MHz, typical (uW)          118

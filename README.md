@@ -14,7 +14,7 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The model's figures come from `signoff sim signoff/viepipe.toml model` at the five corners, the logic's from `signoff sim signoff/viepipe.toml logic_bench logic_reset` and `logic_flow`, all on commit c2d88f7, and the agreement from AGREE_RUN_README. The datasheet has every figure with its run.
+Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The model's figures come from `signoff sim signoff/viepipe.toml model` at the five corners, the logic's from `signoff sim signoff/viepipe.toml logic_bench logic_reset` and `logic_flow`, all on commit c2d88f7, and the agreement from `signoff sim signoff/viepipe.toml agreement` at the five corners (commits 4ca6270 and ce1c158, the same agreement code). The datasheet has every figure with its run.
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (
 | SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.78 | 59.63 | 59.88 | 59.94 | 58.91 |
 | SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.32 | 59.20 | 59.96 | 59.09 | 57.10 |
 | calibration error at the residue edge (`calibration`) | <= 0.1 LSB | model and logic in Verilator | 0.054 | 0.054 | 0.054 | 0.054 | 0.054 |
-| model against transistors (`model_agreement`) | <= 0.1 % | model and whole stage, extracted ra | AGREE_TT | AGREE_SLOW | AGREE_SC | AGREE_FAST | AGREE_FH |
+| model against transistors (`model_agreement`) | <= 0.1 % | model and whole stage, extracted ra | 0.0372 | 0.0799 | 0.0904 | 0.0086 | 0.0525 |
 | logic bench failures (`logic_bench`) | 0 | RTL in Verilator | 0 |  |  |  |  |
 | unknown outputs after reset (`logic_reset`) | 0 | RTL in Icarus | 0 |  |  |  |  |
 | route violations (`logic_route`) | 0 | OpenROAD flow | 0 |  |  |  |  |
