@@ -593,7 +593,13 @@ R5 and R17, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples
 R7, run time (``make timing`` and ``make test``)
    Two whole-stage cycles at slow_cold took 173 s of ngspice analysis before the
    redesign. The time of every bench and corner of a ``signoff run`` is printed after
-   it by ``make test``; in the clean-clone run of commit 25f3302 (44 minutes in all, the benches side by side on 8 cores) stage1 with the extracted ``ra`` took 19 min at tt, 25 at slow, 23 at slow_cold, 33 at fast and 21 at fast_hot, and ``ra_linearity`` about 21 min a corner.
+   it by ``make test``. In the clean-clone run of commit fde0574 (84 minutes in all,
+   the benches side by side on 8 cores, with the model, the agreement and the logic
+   flow) stage1 with the extracted ``ra`` took 22 min at tt, 28 at slow, 26 at
+   slow_cold, 43 at fast and 25 at fast_hot, the agreement 28 to 34 min a corner,
+   ``ra_linearity`` 24 to 38 min a corner (its limit is 45), the model 8 to 9 min a
+   corner, the logic flow 27 min and the logic bench 11 s. The planted faults of the
+   stage took 11 minutes after the rows.
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in

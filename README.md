@@ -14,7 +14,7 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The model's figures come from `signoff sim signoff/viepipe.toml model` at the five corners, the logic's from `signoff sim signoff/viepipe.toml logic_bench logic_reset` and `logic_flow`, all on commit c2d88f7, and the agreement from `signoff sim signoff/viepipe.toml agreement` at the five corners (commits 4ca6270 and ce1c158, the same agreement code). The datasheet has every figure with its run.
+Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The model's figures come from `signoff sim signoff/viepipe.toml model` at the five corners, the logic's from `signoff sim signoff/viepipe.toml logic_bench logic_reset` and `logic_flow`, all on commit c2d88f7, and the agreement from `signoff sim signoff/viepipe.toml agreement` at the five corners (commits 4ca6270 and ce1c158, the same agreement code). The clean-clone run of `.ci/run` on commit fde0574 (84 minutes) gave the same model, agreement and logic figures, with `SIGNOFF PASS` on both configurations and all four planted faults caught. The datasheet has every figure with its run.
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
