@@ -12,7 +12,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision trim clean
+.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision reference trim clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -40,8 +40,8 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem
 	@grep -q 'IS MISSING' $@ && { echo "$@: a symbol is missing"; rm -f $@; exit 1; } || true
 	@tail -n 1 $@ | grep -q '^\.end' || { echo "$@: netlist cut off"; rm -f $@; exit 1; }
 
-# main job: the whole stage on transistors at the typical corner
-stage1: setup netlists
+# main job: the whole stage on transistors at the typical corner, with the drawn ra
+stage1: setup netlists layout
 	signoff sim $(CONFIG) stage1 --corner tt
 
 # layout of ra, drawn by Magic; KLayout then adds the EXTBlock layer that Magic leaves out of rppd
@@ -72,17 +72,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
+# The CPU time of every bench run is read from /proc while signoff runs.
 test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(MAKE) --no-print-directory times pending; exit $$status
+	@rm -f build/cputime.csv; $(PYTHON) -m viepipe.cputime watch build/cputime.csv & watcher=$$!; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	kill $$watcher; wait $$watcher; \
+	$(MAKE) --no-print-directory times pending || status=1; exit $$status
 
-# run time of every bench and corner of the last signoff run, from its deck's (or command's) and its log's times
+# wall and CPU minutes of every bench and corner of the last signoff run
 times:
-	@echo "Bench run times (s):"
-	@find build/signoff/*/spec \( -name run.log -o -name command.log \) | sort | while read log; do \
-	    folder=$$(dirname $$log); start=$$folder/run.sp; test -f $$start || start=$$log.cmd; \
-	    printf '  %-48s %s\n' "$${folder#build/signoff/}" "$$(( $$(stat -c %Y $$log) - $$(stat -c %Y $$start) ))"; done
+	@$(PYTHON) -m viepipe.cputime report build/cputime.csv
 
 # datasheet plots of ra at tt (residue transfer and loop gain, schematic and extracted layout), of the model
 # at tt and fast_hot (correction and spectrum) and the picture of the layout; matplotlib is needed for these alone
@@ -124,7 +124,15 @@ crossings: setup netlists
 mismatch: setup netlists
 	signoff sim $(RECORDS) ra_linearity stage1 --corner tt -j 8 --out build/records/mismatch
 
-records: race timing metastable decision
+# references through a higher source resistance and smaller decoupling, for the datasheet's ports table
+REFERENCE_RESISTANCE ?= 10,100,300,1000
+REFERENCE_DECOUPLING ?= 100p,1n
+
+reference: setup netlists layout
+	signoff sim $(RECORDS) stage1_reference --corner tt --at rref=$(REFERENCE_RESISTANCE) --at cref=$(REFERENCE_DECOUPLING) \
+	    -j 8 --out build/records/reference
+
+records: race timing metastable decision reference
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
 	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
 

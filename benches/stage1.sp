@@ -4,6 +4,7 @@ stage1: whole stage on transistors, 12 normal cycles of a -1 dBFS near-Nyquist s
 * 5 cycles of the input in 12 samples; 0.5348 V is -1 dBFS of 0.6 V peak
 .param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n warmup=2 normal=12
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
+.param rref=10 cref=100n
 .include lib/stage1_sources.inc
 
 * two warm-up cycles, then the normal samples and 4 calibration cycles with S = -3, -1, +1, +3
@@ -14,13 +15,17 @@ vt2 t2_src 0 pwl(0 0 {tfirst+(warmup+normal+1)*tclk+tedge} 0 {tfirst+(warmup+nor
 + {tfirst+(warmup+normal+3)*tclk+tedge} 0 {tfirst+(warmup+normal+3)*tclk+tedge+0.2n} {vdd})
 vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} {vdd})
 
-.save v(vinp_src) v(vinn_src) v(xdut.phi1e) v(xdut.phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
+.save v(vinp_src) v(vinn_src) v(xdut.botp) v(xdut.botn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 + v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 + v(vdd_src) v(vrefp_src) v(vrefn_src) v(vcm_src) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 .param tstop={tfirst+(warmup+normal+4.24)*tclk} power_from={tfirst+warmup*tclk} power_to={tfirst+(warmup+normal)*tclk}
 .csparam power_from={power_from} power_to={power_to}
+
+* KLU factorises this matrix in about half the time of the default solver at fast. A truncation-error
+* tolerance of 20 rejects fewer steps at the clock edges and moved no residue by more than 25 uV.
+.option klu trtol=20
 .tran 5n {tstop}
 
 .control
@@ -32,10 +37,10 @@ meas tran power_w avg power from=$&power_from to=$&power_to
 let power_mw = power_w*1e3
 print power_mw
 
-* codes and sampling instants for the recombination
+* codes, sampling instants and the bottom plates of Cs for the recombination and the agreement
 let vin = v(vinp_src) - v(vinn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata stage1.dat vin v(xdut.phi1e) v(xdut.phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
+wrdata stage1.dat vin v(xdut.botp) v(xdut.botn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 .endc
 .end

@@ -4,6 +4,7 @@ stage1_metastable: DC input on a flash9 threshold, so that its comparator may st
 * vdc = 75 mV is the threshold of b5; one warm-up cycle, then four samples
 .param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n
 .param fin={5/(12*tclk)} ampl=0 phase=0 vdc=75m
+.param rref=10 cref=100n
 .include lib/stage1_sources.inc
 vcal cal_src 0 0
 vt1 t1_src 0 0

@@ -2,6 +2,7 @@ stage1_timing: two whole-circuit cycles of the full-scale sine, for the run time
 .include lib/stage1_cells.inc
 .param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
+.param rref=10 cref=100n
 .include lib/stage1_sources.inc
 vcal cal_src 0 0
 vt1 t1_src 0 0

@@ -55,6 +55,9 @@ d1_0 .. d1_7        out        committed flash9 thermometer code, valid 2 ns aft
 d2_0 .. d2_15       out        flash17 thermometer code, decided at phi2e fall and held
                                for a cycle
 resp, resn          out        residue, 4 (vin - V_DAC), to stage 2
+phi1, phi1b         out        clockgen's phi1 and its complement, for stage 2's reset
+phi2e, phi2eb       out        clockgen's phi2e and its complement: stage 2 samples the
+                               residue while phi2e is high and holds it from its fall
 ==================  =========  ====================================================
 
 The stage converts as ``vin = (4 p + S - 16) delta/4 + (q - 8) delta/8`` with

@@ -9,7 +9,11 @@ drawn, and every finding below carries the test or run that covers it. Findings 
 part is not built yet stand in ``signoff/pending`` until that part exists.
 
 A second reading of the plan later added finding S1. A review of the first landing,
-which ran every block on transistors, added findings R11 to R17.
+which ran every block on transistors, added findings R11 to R17. Once every row of the
+specification was met, the complete stage was measured again (operating points of ``ra``
+at the corners, the benches and their loads, the model and the logic rebuilt apart, and a
+profile of the sign-off run), which added findings C1 to C9. C1, C2, C3 and C5 belong to
+the next revision of the residue amplifier and stand in ``signoff/pending`` until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +196,104 @@ which ran every block on transistors, added findings R11 to R17.
      - minor
      - Run again.
      - ``cmp_offset17`` with 30 samples at tt, recorded in the datasheet.
+   * - C1
+     - In the amplification phase the OTA's tail PMOS is 47 mV into triode at slow,
+       and at fast_hot the tail, the PMOS cascode and the NMOS cascode are 68, 11 and
+       67 mV into triode. The input common mode (bias current times about 84 kOhm of
+       rppd) rises from 0.21 V at slow_cold to 0.53 V at fast_hot while the PMOS
+       threshold falls, so the DC loop gain drops to 45 dB at fast_hot.
+     - serious
+     - An input common mode that tracks the tail and input pair, and every OTA and
+       CMFB device at least 50 mV inside saturation at all five corners (next
+       revision of ``ra``).
+     - ``ra_op``, an operating-point bench of ra in its amplification phase that
+       prints the smallest saturation margin and its device at every corner (comes
+       with that revision). Open in ``signoff/pending``.
+   * - C2
+     - With the 27 C words the model gives 58.91 dB at fast_hot, against 59.54 dB with
+       words estimated there. Over 20 model seeds fast_hot gives 58.84 +- 0.24 dB,
+       worst 58.35 dB, against the 58 dB row.
+     - serious
+     - C1's loop gain, for a gain drift within 0.1%, and the model prints the SNDR
+       spread over 20 fixed seeds beside the seed of the row.
+     - ``model`` at every corner with the seed spread (comes with the next revision
+       of ``ra``). Open in ``signoff/pending``.
+   * - C3
+     - The whole-stage bench starts the common-mode loop with a behavioural current
+       source on the CMFB sense node, initial conditions and ``rshunt``. The start-up
+       bench holds static phases and reads only the bias current, so convergence of
+       the clocked common-mode loop from a rail is not shown.
+     - serious
+     - The stage starts by itself from power-up, with a start phase inside the circuit
+       if it needs one.
+     - ``ra_cm_startup``: ra with its loads, clocked, every node from zero and the
+       supply ramped, printing the cycles until the output common mode is within
+       5 mV of vcm at every corner, and a recorded clocked power-up of the whole
+       stage at slow_cold and fast_hot (both come with the next revision of ``ra``).
+       Open in ``signoff/pending``.
+   * - C4
+     - The stage-2 stand-in was clocked by ideal pulses pinned at clk + 0.5 ns, the
+       phase lines, decoder outputs and comparator outputs that run across the arrays
+       carried no wire capacitance, and ``ra_startup`` loaded ra with a 60 fF estimate
+       for flash17.
+     - moderate
+     - The stand-in is clocked by the stage's own phi2e and phi1 (``stage1`` brings
+       them out for stage 2). ``clockgen``, ``dac_decode`` and ``strongarm`` carry wire
+       estimates sized from the drawn ra's extracted capacitance per micrometre and
+       the lengths the arrays need. ``ra_startup`` loads ra with the real flash17.
+     - Every row of ``signoff/viepipe.toml`` at every corner in CI with these loads
+       (``stage1``, ``ra_startup``, ``cmp_offset``).
+   * - C5
+     - ``ra_noise`` holds the bottom plates on ideal sources (the DAC and vcm
+       switches' noise, about 6 uV, is missing) and integrates from 1 kHz, and stage
+       2's own kT/C on 0.75 pF (about 29 uV input-referred at 105 C) is in neither the
+       bench nor the model.
+     - moderate
+     - Real switches on the bottom plates, integration from one over the record
+       length, and stage 2's kT/C in the model.
+     - ``ra_noise`` and ``model`` at every corner (with the next revision of ``ra``).
+       Open in ``signoff/pending``.
+   * - C6
+     - The benches fed the references through 10 Ohm and 100 nF. Each phi2 takes about
+       0.9 pC from each reference, and with 1 kOhm and 100 pF the reference dips 9 mV
+       and about 0.9 mV remains after 235 ns, roughly 0.9 mV input-referred on a full
+       code. Only its code-independent part is trimmed.
+     - moderate
+     - The datasheet states the largest source resistance and the decoupling at which
+       the stage still converts.
+     - ``make records`` (``stage1_reference``): the whole stage at tt with the
+       references' source resistance and decoupling swept, recorded in the datasheet.
+   * - C7
+     - A clean-clone sign-off run took about 84 minutes on 8 cores and about 600
+       core-minutes. The agreement bench simulated the whole stage a second time at
+       every corner, ``ra_linearity`` forced a 0.5 ns step and repeated the model's
+       transfer at the trim condition, the whole stage spent 38% of its time at fast
+       factorising with the default solver, and the flow took 81 core-minutes.
+     - serious
+     - The locked agreement row reads ``stage1.residue_rms_pct``, so the stage is
+       simulated once a corner. Step, tolerance and solver changes, each checked
+       against the old figures at tt and fast (design notes), and the flow's settings.
+     - The clean-clone ``.ci/run``, timed, with every bench's wall and CPU minutes
+       printed by ``make times``.
+   * - C8
+     - The correction buys little: trimmed against untrimmed SNDR is 59.78 against
+       59.32 dB at tt and 58.91 against 57.10 dB at fast_hot, and the alpha3 words are
+       0 at every process. With 27 C words the model needs about 42 dB of loop gain at
+       fast_hot to stay above 58 dB, because the gain drift grows as the amplifier
+       weakens.
+     - for the plan
+     - None in this stage's production-trim mode. A weak amplifier needs words that
+       follow temperature, which is the background tracking planned as later work.
+     - Kept for the plan of the tracking mode. The model prints trimmed and untrimmed
+       SNDR and the alpha1 drift at every corner.
+   * - C9
+     - The datasheet said that noise alone holds back the 60 dB stretch, which is
+       wrong at fast_hot (C2). The conversion row (18.75 mV) cannot see a 2% residue
+       gain error. At ss and -40 C the outermost flash9 comparator's far device is
+       nearly off, so its threshold moves systematically at cold, while the offset row
+       samples only mismatch.
+     - minor
+     - The datasheet is corrected and says that only the agreement row guards the
+       transistor-level accuracy of the residue, and notes the cold threshold shift of
+       the outermost comparators.
+     - The datasheet (results and comparators).

@@ -2,7 +2,7 @@
 .subckt stage1 vdd vss vinp vinn vcm vrefp vrefn clk cal t1 t2 t3
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_9 d2_10 d2_11 d2_12 d2_13 d2_14 d2_15
-+ resp resn
++ resp resn phi1 phi1b phi2e phi2eb
 
 * phases
 xclock vdd vss clk cal phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb phis phisb phicm phicmb c9 c17 clockgen

@@ -26,18 +26,21 @@ def ideal_residue(vin, flash, pattern):
     return GAIN * (vin - dac(flash, pattern))
 
 
-def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0):
+def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0, plate_lag=None):
     """An ideal stage's run in the columns of the stage1 deck, with its residue held until phi2e falls.
 
     lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
     flash decide the lower code, as an offset would. lag makes the stage hold the input that long before
-    its instant, as a sampling network that tracks behind the source does.
+    its instant, as a sampling network that tracks behind the source does. The bottom plates of Cs track
+    the source plate_lag behind it (lag where not given) in each tracking phase, and sit at vcm otherwise.
     """
+    plate_lag = lag if plate_lag is None else plate_lag
     cycles = warmup + normal + calibration
     time = np.arange(0, FIRST + (cycles + 0.6) * PERIOD, 0.25e-9)
     vin = vin_at(time)
-    columns = {name: np.zeros_like(time) for name in ("v(xdut.phi1e)", "v(xdut.phi2e)", "v(resp)", "v(resn)",
+    columns = {name: np.zeros_like(time) for name in ("v(xdut.phi1e)", "v(phi2e)", "v(resp)", "v(resn)",
                                                        "v(cal)", "v(t1)", "v(t2)", "v(t3)")}
+    columns.update({name: np.full_like(time, 0.6) for name in ("v(xdut.botp)", "v(xdut.botn)")})
     columns.update({f"v(d1_{index})": np.zeros_like(time) for index in range(8)})
     columns.update({f"v(d2_{index})": np.zeros_like(time) for index in range(16)})
     for cycle in range(cycles):
@@ -46,8 +49,12 @@ def run_table(normal=8, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=
         # phi1e falls through vdd/2 exactly at the (shifted) instant, with a 0.2 ns edge
         window = (time >= rise + 5e-9) & (time < rise + PERIOD)
         columns["v(xdut.phi1e)"][window] = VDD * np.clip((instant + phi1e_shift + 0.1e-9 - time[window]) / 0.2e-9, 0, 1)
-        columns["v(xdut.phi2e)"][(time >= instant + 8e-9) & (time < rise + PERIOD + 0.5e-9)] = VDD
+        columns["v(phi2e)"][(time >= instant + 8e-9) & (time < rise + PERIOD + 0.5e-9)] = VDD
         in_calibration = cycle >= warmup + normal
+        if not in_calibration:
+            tracking = (time >= rise + 5e-9) & (time < instant)
+            columns["v(xdut.botp)"][tracking] = 0.6 + vin_at(time[tracking] - plate_lag) / 2
+            columns["v(xdut.botn)"][tracking] = 0.6 - vin_at(time[tracking] - plate_lag) / 2
         pattern = PATTERNS[cycle - warmup - normal] if in_calibration else None
         after = time >= rise + 1e-9
         if in_calibration:
@@ -86,7 +93,7 @@ def test_one_flash_flip_gives_delta_over_root_twelve():
             flash += 1
         return ideal_residue(vin, flash, pattern)
 
-    *_, figure = agreement.compare(run_table(), VDD, residue_of, GAIN)
+    *_, figure = agreement.compare(run_table(normal=8), VDD, residue_of, GAIN, expected=12)
     assert figure == pytest.approx(100 * DELTA / np.sqrt(12) / 1.2, rel=1e-6)
 
 
@@ -145,3 +152,29 @@ def test_sampling_lag_is_taken_before_the_instant():
     assert with_lag == pytest.approx(0.0, abs=1e-4)
     assert without > 0.03
     assert wrong_way > 1.8 * without
+
+
+def found_samples(table):
+    return agreement.conversion.samples(table, VDD, agreement.WARMUP, agreement.NORMAL + agreement.CALIBRATION)
+
+
+@pytest.mark.parametrize("lag", [0.4e-9, 0.8e-9, 1.6e-9])
+def test_sampling_lag_of_the_bottom_plates(lag):
+    table = run_table(plate_lag=lag)
+    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(lag, rel=0.02)
+
+
+def test_bottom_plates_ahead_of_the_source_fail():
+    table = run_table(plate_lag=-0.6e-9)
+    with pytest.raises(MeasurementError):
+        agreement.sampling_lag(table, found_samples(table))
+
+
+def test_lag_needs_its_columns_and_normal_samples():
+    table = run_table(plate_lag=0.6e-9)
+    found = found_samples(table)
+    del table["v(xdut.botn)"]
+    with pytest.raises(MeasurementError):
+        agreement.sampling_lag(table, found)
+    with pytest.raises(MeasurementError):
+        agreement.sampling_lag(run_table(plate_lag=0.6e-9), [sample for sample in found if sample.calibration])

@@ -152,7 +152,7 @@ def hold_table(step_at):
     resp = 0.75 + 0.0025 * (time >= step_at)
     resn = 0.45 - 0.0025 * (time >= step_at)
     phi2e = VDD * (time < 100e-9)
-    return {"time": time, "v(resp)": resp, "v(resn)": resn, "v(xdut.phi2e)": phi2e}
+    return {"time": time, "v(resp)": resp, "v(resn)": resn, "v(phi2e)": phi2e}
 
 
 def sample_at(time):
@@ -169,7 +169,7 @@ def test_residue_hold_ignores_a_step_after_phi2e():
 
 def test_residue_hold_needs_its_columns():
     table = hold_table(101e-9)
-    del table["v(xdut.phi2e)"]
+    del table["v(phi2e)"]
     with pytest.raises(MeasurementError):
         conversion.residue_hold(table, [sample_at(50e-9)], VDD)
 

@@ -145,12 +145,12 @@ def figures(found, calibration_samples=None):
 
 def taken_residues(table, found, vdd, settle=0.0):
     """Differential residue at the phi2e fall that takes each sample, or settle seconds before that fall."""
-    for name in ("v(resp)", "v(resn)", "v(xdut.phi2e)"):
+    for name in ("v(resp)", "v(resn)", "v(phi2e)"):
         if name not in table:
             raise MeasurementError(f"the run has no column {name}")
     time = table["time"]
     residue = table["v(resp)"] - table["v(resn)"]
-    edges = falling_edges(time, table["v(xdut.phi2e)"], vdd / 2)
+    edges = falling_edges(time, table["v(phi2e)"], vdd / 2)
     taken = []
     for sample in found:
         later = edges[edges > sample.time]

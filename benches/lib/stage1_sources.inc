@@ -1,20 +1,20 @@
 * Bench around stage1: supply, references, clock, input, control bits and the stage-2 stand-in.
-* The deck that includes this sets the start, the clock, the input (sine of ampl and fin plus vdc) and the
-* control bits.
+* The deck that includes this sets the start, the clock, the input (sine of ampl and fin plus vdc), the
+* references' source resistance rref and decoupling cref, and the control bits.
 
 * supply and references through real source impedances
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
 cvdd vdd 0 1n
 vvrefp vrefp_src 0 {vrefp}
-rvrefp vrefp_src vrefp 10
-cvrefp vrefp 0 100n
+rvrefp vrefp_src vrefp {rref}
+cvrefp vrefp 0 {cref}
 vvrefn vrefn_src 0 {vrefn}
-rvrefn vrefn_src vrefn 10
-cvrefn vrefn 0 100n
+rvrefn vrefn_src vrefn {rref}
+cvrefn vrefn 0 {cref}
 vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 10
-cvcm vcm 0 100n
+rvcm vcm_src vcm {rref}
+cvcm vcm 0 {cref}
 
 * 2 MHz clock, rising at tfirst + k tclk. It starts high and stays high through the start, so that the
 * operating point is taken in phi1 with the summing nodes held by their reset switches.
@@ -27,18 +27,15 @@ vinn vinn_src 0 sin({vcm-vdc/2} {-ampl/2} {fin} 0 0 {phase-360*fin*(tfirst-20n)}
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-* stage-2 stand-in: sampled in phi2 and reset in phi1, from its own clock edges
-vs2 s2 0 pulse(0 {vdd} {tfirst+tclk/2+9n} 200p 200p {tclk/2-8.5n-200p} {tclk})
-vs2b s2b 0 pulse({vdd} 0 {tfirst+tclk/2+9n} 200p 200p {tclk/2-8.5n-200p} {tclk})
-vr2 r2 0 pulse(0 {vdd} {tfirst+5n} 200p 200p {tclk/2-3n-200p} {tclk})
-vr2b r2b 0 pulse({vdd} 0 {tfirst+5n} 200p 200p {tclk/2-3n-200p} {tclk})
-xstage2 vdd 0 vcm resp resn r2 r2b s2 s2b stage2_load
+* Stage-2 stand-in, clocked by the stage's own phases: it samples the residue while phi2e is high,
+* opening where the residue is taken, and is reset to vcm in phi1.
+xstage2 vdd 0 vcm resp resn phi1 phi1b phi2e phi2eb stage2_load
 
 * the stage
 xdut vdd 0 vinp vinn vcm vrefp vrefn clk cal t1 t2 t3
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_9 d2_10 d2_11 d2_12 d2_13 d2_14 d2_15
-+ resp resn stage1
++ resp resn phi1 phi1b phi2e phi2eb stage1
 
 * control bits through 100 Ohm
 rcal cal_src cal 100
