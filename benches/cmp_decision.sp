@@ -37,9 +37,8 @@ cinn inn 0 3p
 crefp refp 0 3p
 crefn refn 0 3p
 
-* comparator with the flash9 output wiring and a commit-latch input
+* comparator (its output wiring is inside strongarm) and a commit-latch input
 xcmp vdd 0 clk inp inn refp refn outp outn strongarm
-cwp outp 0 5f
 xload vdd 0 outp load inv_2
 
 .save v(clk) v(outp) v(xcmp.setn) i(vsup)

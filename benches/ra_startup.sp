@@ -1,5 +1,8 @@
 * ra: bias start-up on a supply ramp from zero
 .include ../build/xschem/ra.spice
+.include ../build/xschem/strongarm.spice
+.include ../build/xschem/ref_ladder.spice
+.include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
 * supply and vcm ramp together from zero over ramp_us
@@ -7,6 +10,12 @@ vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vcm cm_src 0 pwl(0 0 {ramp_us*1u} {vcm})
 rcm cm_src vcm 20
 ccm vcm 0 1n
+vrefp refp_src 0 pwl(0 0 {ramp_us*1u} {vrefp})
+rrefp refp_src vrefp 20
+crefp vrefp 0 1n
+vrefn refn_src 0 pwl(0 0 {ramp_us*1u} {vrefn})
+rrefn refn_src vrefn 20
+crefn vrefn 0 1n
 
 * held idle in phi1, phases following the supply. In a static phi2 the summing nodes would
 * float up with vcm and keep the input pair off, which no clocked cycle allows.
@@ -24,10 +33,15 @@ xcsp sump vcm cap_cmim w=63.2u l=63.2u m=1
 xcsn sumn vcm cap_cmim w=63.2u l=63.2u m=1
 cwsp sump 0 300f
 cwsn sumn 0 300f
-* flash17 inputs, estimate until flash17 exists
-cflp resp 0 60f
-cfln resn 0 60f
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
+
+* flash17 on the outputs. Its clock is high outside phi2e, so in a static phi1 it sits high with the
+* supply and the comparators hold a decision.
+rc17 c17 vdd 100
+xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
+xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 
 * ramp time for the measurement, in microseconds
 vramp ramp 0 {ramp_us}

@@ -17,21 +17,4 @@ xc13 vdd vss clk inp inn tap25 tap7 e13 e13b strongarm
 xc14 vdd vss clk inp inn tap27 tap5 e14 e14b strongarm
 xc15 vdd vss clk inp inn tap29 tap3 e15 e15b strongarm
 xc16 vdd vss clk inp inn tap31 tap1 e16 e16b strongarm
-* output wiring to the next stage
-cw1 e1 vss 5f
-cw2 e2 vss 5f
-cw3 e3 vss 5f
-cw4 e4 vss 5f
-cw5 e5 vss 5f
-cw6 e6 vss 5f
-cw7 e7 vss 5f
-cw8 e8 vss 5f
-cw9 e9 vss 5f
-cw10 e10 vss 5f
-cw11 e11 vss 5f
-cw12 e12 vss 5f
-cw13 e13 vss 5f
-cw14 e14 vss 5f
-cw15 e15 vss 5f
-cw16 e16 vss 5f
 .ends flash17

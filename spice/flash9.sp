@@ -9,13 +9,4 @@ xc5 vdd vss clk inp inn tap18 tap14 b5 b5b strongarm
 xc6 vdd vss clk inp inn tap22 tap10 b6 b6b strongarm
 xc7 vdd vss clk inp inn tap26 tap6 b7 b7b strongarm
 xc8 vdd vss clk inp inn tap30 tap2 b8 b8b strongarm
-* output wiring to the next stage
-cw1 b1 vss 5f
-cw2 b2 vss 5f
-cw3 b3 vss 5f
-cw4 b4 vss 5f
-cw5 b5 vss 5f
-cw6 b6 vss 5f
-cw7 b7 vss 5f
-cw8 b8 vss 5f
 .ends flash9

@@ -277,3 +277,53 @@ C {devices/lab_pin.sym} 2800 1470 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 2800 1530 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 3000 1470 0 0 {name=l120 lab=vdd}
 C {devices/lab_pin.sym} 3000 1530 0 0 {name=l121 lab=vss}
+T {phase line wiring, 0.2 fF/um (metal3 in a channel, from the extracted ra)} 3260 100 0 0 0.3 0.3 {}
+T {phi2e and phi2eb reach no block of the stage, so they get no wire.} 3260 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 230 0 0 {name=CWP1 value=60f m=1}
+C {devices/lab_pin.sym} 3300 200 0 0 {name=lw1 lab=phi1}
+C {devices/lab_pin.sym} 3300 260 0 0 {name=lw2 lab=vss}
+T {CWP1: 300 um to the decoder and ra} 3340 220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 330 0 0 {name=CWP1B value=60f m=1}
+C {devices/lab_pin.sym} 3300 300 0 0 {name=lw3 lab=phi1b}
+C {devices/lab_pin.sym} 3300 360 0 0 {name=lw4 lab=vss}
+T {CWP1B: 300 um to the decoder and ra} 3340 320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 430 0 0 {name=CWP1E value=16f m=1}
+C {devices/lab_pin.sym} 3300 400 0 0 {name=lw5 lab=phi1e}
+C {devices/lab_pin.sym} 3300 460 0 0 {name=lw6 lab=vss}
+T {CWP1E: 80 um to the ra} 3340 420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 530 0 0 {name=CWP1EB value=16f m=1}
+C {devices/lab_pin.sym} 3300 500 0 0 {name=lw7 lab=phi1eb}
+C {devices/lab_pin.sym} 3300 560 0 0 {name=lw8 lab=vss}
+T {CWP1EB: 80 um to the ra} 3340 520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 630 0 0 {name=CWC9 value=56f m=1}
+C {devices/lab_pin.sym} 3300 600 0 0 {name=lw9 lab=c9}
+C {devices/lab_pin.sym} 3300 660 0 0 {name=lw10 lab=vss}
+T {CWC9: 280 um to the 8 flash9 comparators} 3340 620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 730 0 0 {name=CWP2 value=60f m=1}
+C {devices/lab_pin.sym} 3300 700 0 0 {name=lw11 lab=phi2}
+C {devices/lab_pin.sym} 3300 760 0 0 {name=lw12 lab=vss}
+T {CWP2: 300 um to the decoder and ra} 3340 720 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 830 0 0 {name=CWP2B value=60f m=1}
+C {devices/lab_pin.sym} 3300 800 0 0 {name=lw13 lab=phi2b}
+C {devices/lab_pin.sym} 3300 860 0 0 {name=lw14 lab=vss}
+T {CWP2B: 300 um to the decoder and ra} 3340 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1030 0 0 {name=CWC17 value=110f m=1}
+C {devices/lab_pin.sym} 3300 1000 0 0 {name=lw15 lab=c17}
+C {devices/lab_pin.sym} 3300 1060 0 0 {name=lw16 lab=vss}
+T {CWC17: 550 um to the 16 flash17 comparators} 3340 1020 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1230 0 0 {name=CWS value=36f m=1}
+C {devices/lab_pin.sym} 3300 1200 0 0 {name=lw17 lab=phis}
+C {devices/lab_pin.sym} 3300 1260 0 0 {name=lw18 lab=vss}
+T {CWS: 180 um to the both bootstrap switches} 3340 1220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1330 0 0 {name=CWSB value=36f m=1}
+C {devices/lab_pin.sym} 3300 1300 0 0 {name=lw19 lab=phisb}
+C {devices/lab_pin.sym} 3300 1360 0 0 {name=lw20 lab=vss}
+T {CWSB: 180 um to the both bootstrap switches} 3340 1320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1430 0 0 {name=CWCM value=30f m=1}
+C {devices/lab_pin.sym} 3300 1400 0 0 {name=lw21 lab=phicm}
+C {devices/lab_pin.sym} 3300 1460 0 0 {name=lw22 lab=vss}
+T {CWCM: 150 um to the vcm switches under both Cs} 3340 1420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 1530 0 0 {name=CWCMB value=30f m=1}
+C {devices/lab_pin.sym} 3300 1500 0 0 {name=lw23 lab=phicmb}
+C {devices/lab_pin.sym} 3300 1560 0 0 {name=lw24 lab=vss}
+T {CWCMB: 150 um to the vcm switches under both Cs} 3340 1520 0 0 0.2 0.2 {}

@@ -590,3 +590,118 @@ C {devices/lab_pin.sym} 250 8120 0 0 {name=l_XDB7_vdd lab=vdd}
 C {devices/lab_pin.sym} 250 8180 0 0 {name=l_XDB7_vss lab=vss}
 C {devices/lab_pin.sym} 210 8150 0 0 {name=l_XDB7_a lab=d1_7_n}
 C {devices/lab_pin.sym} 290 8150 2 0 {name=l_XDB7_y lab=d1_7}
+T {wiring of the outputs across the DAC array, 0.2 fF/um (metal3, from the extracted ra)} 1260 -120 0 0 0.3 0.3 {}
+T {An element of 8 units (0 to 2, 11 to 13) spreads over the whole 160 x 48 um array, about 200 um of line.} 1260 -80 0 0 0.2 0.2 {}
+T {An element of 2 units (3 to 10) sits in one half of it, about 120 um.} 1260 -55 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 30 0 0 {name=CWH0 value=40f m=1}
+C {devices/lab_pin.sym} 1300 0 0 0 {name=lw1 lab=hi0}
+C {devices/lab_pin.sym} 1300 60 0 0 {name=lw2 lab=vss}
+T {CWH0: 200 um} 1340 20 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 130 0 0 {name=CWH1 value=40f m=1}
+C {devices/lab_pin.sym} 1300 100 0 0 {name=lw3 lab=hi1}
+C {devices/lab_pin.sym} 1300 160 0 0 {name=lw4 lab=vss}
+T {CWH1: 200 um} 1340 120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 230 0 0 {name=CWH2 value=40f m=1}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=lw5 lab=hi2}
+C {devices/lab_pin.sym} 1300 260 0 0 {name=lw6 lab=vss}
+T {CWH2: 200 um} 1340 220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 330 0 0 {name=CWH3 value=24f m=1}
+C {devices/lab_pin.sym} 1300 300 0 0 {name=lw7 lab=hi3}
+C {devices/lab_pin.sym} 1300 360 0 0 {name=lw8 lab=vss}
+T {CWH3: 120 um} 1340 320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 430 0 0 {name=CWH4 value=24f m=1}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=lw9 lab=hi4}
+C {devices/lab_pin.sym} 1300 460 0 0 {name=lw10 lab=vss}
+T {CWH4: 120 um} 1340 420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 530 0 0 {name=CWH5 value=24f m=1}
+C {devices/lab_pin.sym} 1300 500 0 0 {name=lw11 lab=hi5}
+C {devices/lab_pin.sym} 1300 560 0 0 {name=lw12 lab=vss}
+T {CWH5: 120 um} 1340 520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 630 0 0 {name=CWH6 value=24f m=1}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=lw13 lab=hi6}
+C {devices/lab_pin.sym} 1300 660 0 0 {name=lw14 lab=vss}
+T {CWH6: 120 um} 1340 620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 730 0 0 {name=CWH7 value=24f m=1}
+C {devices/lab_pin.sym} 1300 700 0 0 {name=lw15 lab=hi7}
+C {devices/lab_pin.sym} 1300 760 0 0 {name=lw16 lab=vss}
+T {CWH7: 120 um} 1340 720 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 830 0 0 {name=CWH8 value=24f m=1}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=lw17 lab=hi8}
+C {devices/lab_pin.sym} 1300 860 0 0 {name=lw18 lab=vss}
+T {CWH8: 120 um} 1340 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 930 0 0 {name=CWH9 value=24f m=1}
+C {devices/lab_pin.sym} 1300 900 0 0 {name=lw19 lab=hi9}
+C {devices/lab_pin.sym} 1300 960 0 0 {name=lw20 lab=vss}
+T {CWH9: 120 um} 1340 920 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1030 0 0 {name=CWH10 value=24f m=1}
+C {devices/lab_pin.sym} 1300 1000 0 0 {name=lw21 lab=hi10}
+C {devices/lab_pin.sym} 1300 1060 0 0 {name=lw22 lab=vss}
+T {CWH10: 120 um} 1340 1020 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1130 0 0 {name=CWH11 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1100 0 0 {name=lw23 lab=hi11}
+C {devices/lab_pin.sym} 1300 1160 0 0 {name=lw24 lab=vss}
+T {CWH11: 200 um} 1340 1120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1230 0 0 {name=CWH12 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1200 0 0 {name=lw25 lab=hi12}
+C {devices/lab_pin.sym} 1300 1260 0 0 {name=lw26 lab=vss}
+T {CWH12: 200 um} 1340 1220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1330 0 0 {name=CWH13 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1300 0 0 {name=lw27 lab=hi13}
+C {devices/lab_pin.sym} 1300 1360 0 0 {name=lw28 lab=vss}
+T {CWH13: 200 um} 1340 1320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1430 0 0 {name=CWL0 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1400 0 0 {name=lw29 lab=lo0}
+C {devices/lab_pin.sym} 1300 1460 0 0 {name=lw30 lab=vss}
+T {CWL0: 200 um} 1340 1420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1530 0 0 {name=CWL1 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1500 0 0 {name=lw31 lab=lo1}
+C {devices/lab_pin.sym} 1300 1560 0 0 {name=lw32 lab=vss}
+T {CWL1: 200 um} 1340 1520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1630 0 0 {name=CWL2 value=40f m=1}
+C {devices/lab_pin.sym} 1300 1600 0 0 {name=lw33 lab=lo2}
+C {devices/lab_pin.sym} 1300 1660 0 0 {name=lw34 lab=vss}
+T {CWL2: 200 um} 1340 1620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1730 0 0 {name=CWL3 value=24f m=1}
+C {devices/lab_pin.sym} 1300 1700 0 0 {name=lw35 lab=lo3}
+C {devices/lab_pin.sym} 1300 1760 0 0 {name=lw36 lab=vss}
+T {CWL3: 120 um} 1340 1720 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1830 0 0 {name=CWL4 value=24f m=1}
+C {devices/lab_pin.sym} 1300 1800 0 0 {name=lw37 lab=lo4}
+C {devices/lab_pin.sym} 1300 1860 0 0 {name=lw38 lab=vss}
+T {CWL4: 120 um} 1340 1820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1930 0 0 {name=CWL5 value=24f m=1}
+C {devices/lab_pin.sym} 1300 1900 0 0 {name=lw39 lab=lo5}
+C {devices/lab_pin.sym} 1300 1960 0 0 {name=lw40 lab=vss}
+T {CWL5: 120 um} 1340 1920 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2030 0 0 {name=CWL6 value=24f m=1}
+C {devices/lab_pin.sym} 1300 2000 0 0 {name=lw41 lab=lo6}
+C {devices/lab_pin.sym} 1300 2060 0 0 {name=lw42 lab=vss}
+T {CWL6: 120 um} 1340 2020 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2130 0 0 {name=CWL7 value=24f m=1}
+C {devices/lab_pin.sym} 1300 2100 0 0 {name=lw43 lab=lo7}
+C {devices/lab_pin.sym} 1300 2160 0 0 {name=lw44 lab=vss}
+T {CWL7: 120 um} 1340 2120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2230 0 0 {name=CWL8 value=24f m=1}
+C {devices/lab_pin.sym} 1300 2200 0 0 {name=lw45 lab=lo8}
+C {devices/lab_pin.sym} 1300 2260 0 0 {name=lw46 lab=vss}
+T {CWL8: 120 um} 1340 2220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2330 0 0 {name=CWL9 value=24f m=1}
+C {devices/lab_pin.sym} 1300 2300 0 0 {name=lw47 lab=lo9}
+C {devices/lab_pin.sym} 1300 2360 0 0 {name=lw48 lab=vss}
+T {CWL9: 120 um} 1340 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2430 0 0 {name=CWL10 value=24f m=1}
+C {devices/lab_pin.sym} 1300 2400 0 0 {name=lw49 lab=lo10}
+C {devices/lab_pin.sym} 1300 2460 0 0 {name=lw50 lab=vss}
+T {CWL10: 120 um} 1340 2420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2530 0 0 {name=CWL11 value=40f m=1}
+C {devices/lab_pin.sym} 1300 2500 0 0 {name=lw51 lab=lo11}
+C {devices/lab_pin.sym} 1300 2560 0 0 {name=lw52 lab=vss}
+T {CWL11: 200 um} 1340 2520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2630 0 0 {name=CWL12 value=40f m=1}
+C {devices/lab_pin.sym} 1300 2600 0 0 {name=lw53 lab=lo12}
+C {devices/lab_pin.sym} 1300 2660 0 0 {name=lw54 lab=vss}
+T {CWL12: 200 um} 1340 2620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2730 0 0 {name=CWL13 value=40f m=1}
+C {devices/lab_pin.sym} 1300 2700 0 0 {name=lw55 lab=lo13}
+C {devices/lab_pin.sym} 1300 2760 0 0 {name=lw56 lab=vss}
+T {CWL13: 200 um} 1340 2720 0 0 0.2 0.2 {}

@@ -153,3 +153,8 @@ C {devices/lab_pin.sym} 1560 90 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1560 190 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1560 290 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1560 390 0 0 {name=l38 lab=vss}
+T {CWO: 60 um to the decoder or the d2 output at 0.2 fF/um
+(metal3, from the extracted ra); outn goes nowhere} 1830 455 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 470 0 0 {name=CWO value=12f m=1}
+C {devices/lab_pin.sym} 1800 440 0 0 {name=l39 lab=outp}
+C {devices/lab_pin.sym} 1800 500 0 0 {name=l40 lab=vss}
