@@ -15,7 +15,7 @@ vt2 t2_src 0 pwl(0 0 {tfirst+(warmup+normal+1)*tclk+tedge} 0 {tfirst+(warmup+nor
 + {tfirst+(warmup+normal+3)*tclk+tedge} 0 {tfirst+(warmup+normal+3)*tclk+tedge+0.2n} {vdd})
 vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} {vdd})
 
-.save v(vinp_src) v(vinn_src) v(xdut.botp) v(xdut.botn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
+.save v(vinp_src) v(vinn_src) v(xdut.botp) v(xdut.botn) v(xdut.sump) v(xdut.sumn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 + v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
@@ -23,9 +23,8 @@ vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+nor
 .param tstop={tfirst+(warmup+normal+4.24)*tclk} power_from={tfirst+warmup*tclk} power_to={tfirst+(warmup+normal)*tclk}
 .csparam power_from={power_from} power_to={power_to}
 
-* KLU factorises this matrix in about half the time of the default solver at fast. A truncation-error
-* tolerance of 20 rejects fewer steps at the clock edges and moved no residue by more than 25 uV.
-.option klu trtol=20
+* KLU factorises this matrix in about half the time of the default solver at fast
+.option klu
 .tran 5n {tstop}
 
 .control
@@ -37,10 +36,10 @@ meas tran power_w avg power from=$&power_from to=$&power_to
 let power_mw = power_w*1e3
 print power_mw
 
-* codes, sampling instants and the bottom plates of Cs for the recombination and the agreement
+* codes, sampling instants and both plates of Cs for the recombination and the agreement
 let vin = v(vinp_src) - v(vinn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata stage1.dat vin v(xdut.botp) v(xdut.botn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
+wrdata stage1.dat vin v(xdut.botp) v(xdut.botn) v(xdut.sump) v(xdut.sumn) v(xdut.phi1e) v(phi2e) v(resp) v(resn) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
 .endc
 .end

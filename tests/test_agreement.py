@@ -26,13 +26,14 @@ def ideal_residue(vin, flash, pattern):
     return GAIN * (vin - dac(flash, pattern))
 
 
-def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0, plate_lag=None):
+def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0, plate_lag=None, top_share=0.0):
     """An ideal stage's run in the columns of the stage1 deck, with its residue held until phi2e falls.
 
     lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
     flash decide the lower code, as an offset would. lag makes the stage hold the input that long before
-    its instant, as a sampling network that tracks behind the source does. The bottom plates of Cs track
-    the source plate_lag behind it (lag where not given) in each tracking phase, and sit at vcm otherwise.
+    its instant, as a sampling network that tracks behind the source does. The voltage across Cs tracks the
+    source plate_lag behind it (lag where not given) in each tracking phase, and the plates sit at vcm
+    otherwise. top_share of that lag comes from the summing nodes, which move with the charging current.
     """
     plate_lag = lag if plate_lag is None else plate_lag
     cycles = warmup + normal + calibration
@@ -40,7 +41,7 @@ def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at
     vin = vin_at(time)
     columns = {name: np.zeros_like(time) for name in ("v(xdut.phi1e)", "v(phi2e)", "v(resp)", "v(resn)",
                                                        "v(cal)", "v(t1)", "v(t2)", "v(t3)")}
-    columns.update({name: np.full_like(time, 0.6) for name in ("v(xdut.botp)", "v(xdut.botn)")})
+    columns.update({name: np.full_like(time, 0.6) for name in agreement.PLATES})
     columns.update({f"v(d1_{index})": np.zeros_like(time) for index in range(8)})
     columns.update({f"v(d2_{index})": np.zeros_like(time) for index in range(16)})
     for cycle in range(cycles):
@@ -53,8 +54,12 @@ def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at
         in_calibration = cycle >= warmup + normal
         if not in_calibration:
             tracking = (time >= rise + 5e-9) & (time < instant)
-            columns["v(xdut.botp)"][tracking] = 0.6 + vin_at(time[tracking] - plate_lag) / 2
-            columns["v(xdut.botn)"][tracking] = 0.6 - vin_at(time[tracking] - plate_lag) / 2
+            bottom = vin_at(time[tracking] - (1 - top_share) * plate_lag)
+            summing = bottom - vin_at(time[tracking] - plate_lag)
+            columns["v(xdut.botp)"][tracking] = 0.6 + bottom / 2
+            columns["v(xdut.botn)"][tracking] = 0.6 - bottom / 2
+            columns["v(xdut.sump)"][tracking] = 0.6 + summing / 2
+            columns["v(xdut.sumn)"][tracking] = 0.6 - summing / 2
         pattern = PATTERNS[cycle - warmup - normal] if in_calibration else None
         after = time >= rise + 1e-9
         if in_calibration:
@@ -159,9 +164,16 @@ def found_samples(table):
 
 
 @pytest.mark.parametrize("lag", [0.4e-9, 0.8e-9, 1.6e-9])
-def test_sampling_lag_of_the_bottom_plates(lag):
+def test_sampling_lag_across_the_capacitors(lag):
     table = run_table(plate_lag=lag)
     assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(lag, rel=0.02)
+
+
+def test_summing_nodes_count_in_the_lag():
+    table = run_table(plate_lag=0.8e-9, top_share=0.5)
+    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(0.8e-9, rel=0.02)
+    table["v(xdut.sump)"] = table["v(xdut.sumn)"] = np.full_like(table["time"], 0.6)
+    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(0.4e-9, rel=0.05)
 
 
 def test_bottom_plates_ahead_of_the_source_fail():

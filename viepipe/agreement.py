@@ -3,7 +3,8 @@
 Each sample's committed flash9 code, sequence bits and sampling instant (the phi1e fall) come from the
 whole-stage run, and the model, with its offsets, mismatch and noise off, gives the residue for the same
 code and the input at the same instant. The sampling network tracks the input with a lag, which the same
-run shows on the bottom plates of Cs, so the model takes the input that much before the instant. The
+run shows across Cs (its bottom plates against the summing nodes that the reset holds), so the model
+takes the input that much before the instant. The
 figure is the RMS difference of the two residues, referred to the input, as a share of the 1.2 V full
 scale. Taking the codes from the run matters: one different flash9 decision would move a residue by
 delta."""
@@ -18,7 +19,7 @@ WARMUP = 2
 NORMAL = 12
 CALIBRATION = 4
 LAG_READ_AHEAD = 0.5e-9
-BOTTOM_PLATES = ("v(xdut.botp)", "v(xdut.botn)")
+PLATES = ("v(xdut.botp)", "v(xdut.sump)", "v(xdut.botn)", "v(xdut.sumn)")
 
 
 def residue_rms_pct(transistor, model, gain):
@@ -61,10 +62,11 @@ def compare(table, vdd, residue_of, gain, lag=0.0, warmup=WARMUP, expected=NORMA
 def sampling_lag(table, found, read_ahead=LAG_READ_AHEAD):
     """Lag of the sampled voltage behind the source in the tracking phase, seconds.
 
-    Just ahead of each normal sample's instant, clear of the switches' kick, the differential voltage on the
-    bottom plates of Cs trails the source by lag times its slope; the lag is the least-squares fit of that.
+    Just ahead of each normal sample's instant, clear of the switches' kick, the differential voltage across
+    Cs trails the source by lag times its slope; the lag is the least-squares fit of that. The summing nodes
+    count, because their reset switches carry the charging current of Cs.
     """
-    for name in BOTTOM_PLATES:
+    for name in PLATES:
         if name not in table:
             raise MeasurementError(f"the run has no column {name}")
     time = table["time"]
@@ -72,7 +74,8 @@ def sampling_lag(table, found, read_ahead=LAG_READ_AHEAD):
     if len(when) < 2:
         raise MeasurementError("fewer than two normal samples to find the sampling lag")
     source = np.interp(when, time, table["vin"])
-    plates = np.interp(when, time, table[BOTTOM_PLATES[0]] - table[BOTTOM_PLATES[1]])
+    across = (table[PLATES[0]] - table[PLATES[1]]) - (table[PLATES[2]] - table[PLATES[3]])
+    plates = np.interp(when, time, across)
     step = 0.5e-9
     slope = (np.interp(when + step, time, table["vin"]) - np.interp(when - step, time, table["vin"])) / (2 * step)
     if not np.sum(slope ** 2) > 0:

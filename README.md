@@ -105,6 +105,8 @@ The logic cells are one set named by function and drive. The number after the na
 | `nor2_1` | two-input NOR | 0.3 / 1.2 | `dac_decode`, `dac_unit` |
 | `nor2_2` | two-input NOR | 0.5 / 2 | `clockgen`, `strongarm` |
 | `latch_1` | transmission-gate D latch, transparent while `en` is high | 0.3 / 0.6 | `dac_decode` |
-| `clkinv_4` | clock inverter, up to 60 fF | 1 / 2 | `clockgen` |
-| `clkinv_8` | clock inverter, up to 150 fF | 2 / 4 (2 fingers) | `clockgen` |
-| `clkinv_16` | clock inverter, up to 250 fF | 4 (2 fingers) / 8 (4 fingers) | `clockgen` |
+| `clkinv_4` | clock inverter | 1 / 2 | `clockgen` |
+| `clkinv_8` | clock inverter | 2 / 4 (2 fingers) | `clockgen` |
+| `clkinv_16` | clock inverter | 4 (2 fingers) / 8 (4 fingers) | `clockgen` |
+
+In `clockgen` the clock inverters drive up to 400 fF each, gates and wire estimates together (the wire estimates take 0.2 fF/um from the drawn `ra`'s extracted tracks and the lengths that the arrays need). The phase gaps and edges are checked with those loads by `blk_clockgen` at tt and slow_cold.
