@@ -15,7 +15,9 @@ vx x 0 pwl(
 + 7520n 0.09375 8019.8n 0.09375 8020n 0.11250)
 .include lib/ra_transfer.inc
 
-.tran 0.5n 8505n
+* step limit and tolerance as in ra_linearity
+.option reltol=1e-5 klu
+.tran 0.5n 8505n 0 2n
 .save v(resp) v(resn) v(vdd) v(tempc) v(rtest)
 
 .control

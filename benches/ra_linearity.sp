@@ -22,8 +22,11 @@ vx x 0 pwl(
 .include lib/ra_transfer.inc
 
 .csparam vcm_level = {vcm}
-.tran 0.5n 18505n
-.save v(resp) v(resn) v(vdd) v(tempc) v(rtest)
+* A 2 ns step limit at reltol 1e-5 keeps the residues within 0.7 uV of a 0.5 ns run at the same
+* tolerance, in about 55% of its time. The project-wide reltol of 1e-4 leaves them up to 8 uV off.
+.option reltol=1e-5 klu
+.tran 0.5n 18505n 0 2n
+.save v(resp) v(resn)
 
 .control
 run
@@ -68,54 +71,6 @@ if failed = 0
   print cm_error_mv
 else
   echo ra_linearity: $&failed residue or common-mode readings failed
-end
-
-* gain of the gain-plus-cubic fit; the levels are symmetric, so the offset drops out
-setplot tran1
-let x2 = xin*xin
-let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
-let kelvin = v(tempc)[0] + 273.15
-let rtest_ohm = v(rtest)[length(v(rtest)) - 1]/1e-6
-
-* the same transfer at the trim condition of this process, 27 C and 1.2 V
-alterparam vdd=1.2
-reset
-option temp=27
-run
-let out = v(resp) - v(resn)
-let xin = vector(31)
-let res = vector(31)
-let failed = 0
-let k = 0
-while k < 31
-  let xin[k] = (k - 15)*0.0075
-  let at = (k + 7)*500e-9 + 0.5e-9
-  let r = 1e3
-  meas tran r find out at=$&at
-  if r > 100
-    let failed = failed + 1
-  else
-    let res[k] = r
-  end
-  let k = k + 1
-end
-let x2 = xin*xin
-let gain = (mean(xin*res)*mean(x2^3) - mean(x2*xin*res)*mean(x2^2))/(mean(x2)*mean(x2^3) - mean(x2^2)^2)
-
-* The check on the rppd value shows that the devices, not only the B sources, took the new temperature.
-let trim_temp_ok = abs(v(tempc)[0] - 27) lt 0.01
-let trim_vdd_ok = abs(v(vdd)[0] - 1.2) lt 1e-3
-let rppd_moved = abs(v(rtest)[length(v(rtest)) - 1]/1e-6/tran1.rtest_ohm - 1)
-let temp_moved = abs(tran1.kelvin - 300.15)
-if (temp_moved gt 10) & (rppd_moved lt 1e-3)
-  let trim_temp_ok = 0
-end
-if (tran1.failed = 0) & (failed = 0) & trim_temp_ok & trim_vdd_ok
-  let gain_drift_pct = 100*(tran1.gain/gain - 1)
-  let gain_trim = gain
-  print gain_drift_pct gain_trim
-else
-  echo ra_linearity: the run at the trim condition failed or did not reach 27 C and 1.2 V
 end
 .endc
 .end

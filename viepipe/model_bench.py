@@ -5,7 +5,6 @@ import fcntl
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +20,6 @@ TRANSFER_FILE = "model_transfer.txt"
 MODEL_SEED = 1
 CALIBRATION_SEED = 7
 SPICE_MINUTES = 15
-PARALLEL_RUNS = 2
 
 # An rppd whose value moves by less than this over more than 10 K has not taken the temperature.
 RPPD_MOVE = 1e-3
@@ -116,15 +114,16 @@ def read_noise(taken, where):
     return noise * 1e-6
 
 
-def characterise(corner, with_trim=True, parallel=PARALLEL_RUNS):
-    """Transfer at the corner (and at 27 C, 1.2 V of its process) and noise at the corner."""
-    with ThreadPoolExecutor(parallel) as pool:
-        at_corner = pool.submit(run_transfer, corner, "corner")
-        at_trim = pool.submit(run_transfer, corner, "trim", spice.TRIM_CELSIUS, spice.TRIM_VDD) if with_trim and not corner.at_trim else None
-        noise = pool.submit(run_noise, corner)
-        corner_run = at_corner.result()
-        trim_run = at_trim.result() if at_trim else corner_run
-        amplifier_noise = noise.result()
+def characterise(corner, with_trim=True):
+    """Transfer at the corner (and at 27 C, 1.2 V of its process) and noise at the corner.
+
+    The runs go one after another, because sign-off counts the bench as one core.
+    """
+    corner_run = run_transfer(corner, "corner")
+    trim_run = corner_run
+    if with_trim and not corner.at_trim:
+        trim_run = run_transfer(corner, "trim", spice.TRIM_CELSIUS, spice.TRIM_VDD)
+    amplifier_noise = run_noise(corner)
     check_temperatures(corner_run, trim_run)
     return corner_run, trim_run, amplifier_noise
 

@@ -19,8 +19,7 @@ def trim():
         raise model_bench.BenchError(f"corner {corner.name} is at {corner.celsius:g} C and {corner.vdd:g} V; trim runs at "
                                      f"{spice.TRIM_CELSIUS:g} C and {spice.TRIM_VDD:g} V")
     caps = model.read_capacitances(corner.netlist.read_text())
-    # one run at a time, because make trim runs the three processes side by side
-    run, _, amplifier_noise = model_bench.characterise(corner, with_trim=False, parallel=1)
+    run, _, amplifier_noise = model_bench.characterise(corner, with_trim=False)
     logic = model_bench.logic_module()
 
     transfer = model.Transfer.fit(run.x, run.out)
