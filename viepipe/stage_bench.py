@@ -7,8 +7,7 @@ from viepipe.conversion import MeasurementError
 
 STAGE_BENCH = spice.ROOT / "benches/stage1.sp"
 DATA = "stage1.dat"
-STAGE_MINUTES = 120
-TRANSFER_MINUTES = 30
+STAGE_MINUTES = 60
 
 
 def run_stage(corner):
