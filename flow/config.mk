@@ -22,6 +22,10 @@ export TNS_END_PERCENT = 100
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
+# One free site beside every cell cuts the router's pin access from about 110 to 12 s of CPU.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The Liberty fanout limit of 8 binds the clock tree too, so leaf clusters stay at 8 sinks.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
