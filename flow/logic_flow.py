@@ -183,7 +183,8 @@ def main():
     args = parser.parse_args()
 
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    cores = int(os.environ.get("NUM_CORES") or os.cpu_count())
+    # Two threads by default: sign-off runs the other benches beside the flow, one core each.
+    cores = int(os.environ.get("NUM_CORES") or 2)
     run_dir = args.run.resolve()
 
     try:

@@ -11,6 +11,7 @@ GAIN = 4.0
 FREQUENCY = 5 / (12 * PERIOD)
 AMPLITUDE = 0.5348
 PATTERNS = (0, 2, 5, 7)
+WEIGHT = 2.4
 
 
 def vin_at(time):
@@ -31,9 +32,10 @@ def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at
 
     lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
     flash decide the lower code, as an offset would. lag makes the stage hold the input that long before
-    its instant, as a sampling network that tracks behind the source does. The voltage across Cs tracks the
-    source plate_lag behind it (lag where not given) in each tracking phase, and the plates sit at vcm
-    otherwise. top_share of that lag comes from the summing nodes, which move with the charging current.
+    its instant, as a sampling network that tracks behind the source does. The charge that the summing
+    nodes hold, as an input (bottom plates less WEIGHT times the summing nodes), tracks the source plate_lag
+    behind it (lag where not given) in each tracking phase, and the plates sit at vcm otherwise. top_share of
+    that lag comes from the summing nodes, which move with the charging current.
     """
     plate_lag = lag if plate_lag is None else plate_lag
     cycles = warmup + normal + calibration
@@ -55,7 +57,7 @@ def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at
         if not in_calibration:
             tracking = (time >= rise + 5e-9) & (time < instant)
             bottom = vin_at(time[tracking] - (1 - top_share) * plate_lag)
-            summing = bottom - vin_at(time[tracking] - plate_lag)
+            summing = (bottom - vin_at(time[tracking] - plate_lag)) / WEIGHT
             columns["v(xdut.botp)"][tracking] = 0.6 + bottom / 2
             columns["v(xdut.botn)"][tracking] = 0.6 - bottom / 2
             columns["v(xdut.sump)"][tracking] = 0.6 + summing / 2
@@ -166,20 +168,21 @@ def found_samples(table):
 @pytest.mark.parametrize("lag", [0.4e-9, 0.8e-9, 1.6e-9])
 def test_sampling_lag_across_the_capacitors(lag):
     table = run_table(plate_lag=lag)
-    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(lag, rel=0.02)
+    assert agreement.sampling_lag(table, found_samples(table), WEIGHT) == pytest.approx(lag, rel=0.02)
 
 
-def test_summing_nodes_count_in_the_lag():
+def test_summing_nodes_count_with_their_weight():
     table = run_table(plate_lag=0.8e-9, top_share=0.5)
-    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(0.8e-9, rel=0.02)
+    assert agreement.sampling_lag(table, found_samples(table), WEIGHT) == pytest.approx(0.8e-9, rel=0.02)
+    assert agreement.sampling_lag(table, found_samples(table), 1.0) == pytest.approx(0.4e-9 + 0.4e-9 / WEIGHT, rel=0.05)
     table["v(xdut.sump)"] = table["v(xdut.sumn)"] = np.full_like(table["time"], 0.6)
-    assert agreement.sampling_lag(table, found_samples(table)) == pytest.approx(0.4e-9, rel=0.05)
+    assert agreement.sampling_lag(table, found_samples(table), WEIGHT) == pytest.approx(0.4e-9, rel=0.05)
 
 
 def test_bottom_plates_ahead_of_the_source_fail():
     table = run_table(plate_lag=-0.6e-9)
     with pytest.raises(MeasurementError):
-        agreement.sampling_lag(table, found_samples(table))
+        agreement.sampling_lag(table, found_samples(table), WEIGHT)
 
 
 def test_lag_needs_its_columns_and_normal_samples():
@@ -187,6 +190,8 @@ def test_lag_needs_its_columns_and_normal_samples():
     found = found_samples(table)
     del table["v(xdut.botn)"]
     with pytest.raises(MeasurementError):
-        agreement.sampling_lag(table, found)
+        agreement.sampling_lag(table, found, WEIGHT)
     with pytest.raises(MeasurementError):
-        agreement.sampling_lag(run_table(plate_lag=0.6e-9), [sample for sample in found if sample.calibration])
+        agreement.sampling_lag(run_table(plate_lag=0.6e-9), [sample for sample in found if sample.calibration], WEIGHT)
+    with pytest.raises(MeasurementError):
+        agreement.sampling_lag(run_table(plate_lag=0.6e-9), found, 0.5)

@@ -3,8 +3,8 @@
 Each sample's committed flash9 code, sequence bits and sampling instant (the phi1e fall) come from the
 whole-stage run, and the model, with its offsets, mismatch and noise off, gives the residue for the same
 code and the input at the same instant. The sampling network tracks the input with a lag, which the same
-run shows across Cs (its bottom plates against the summing nodes that the reset holds), so the model
-takes the input that much before the instant. The
+run shows on the plates of Cs (the bottom plates, and the summing nodes that the reset switches hold), so
+the model takes the input that much before the instant. The
 figure is the RMS difference of the two residues, referred to the input, as a share of the 1.2 V full
 scale. Taking the codes from the run matters: one different flash9 decision would move a residue by
 delta."""
@@ -59,28 +59,31 @@ def compare(table, vdd, residue_of, gain, lag=0.0, warmup=WARMUP, expected=NORMA
     return found, transistor, model, residue_rms_pct(transistor, model, gain)
 
 
-def sampling_lag(table, found, read_ahead=LAG_READ_AHEAD):
-    """Lag of the sampled voltage behind the source in the tracking phase, seconds.
+def sampling_lag(table, found, summing_weight, read_ahead=LAG_READ_AHEAD):
+    """Lag of the sampled charge behind the source in the tracking phase, seconds.
 
-    Just ahead of each normal sample's instant, clear of the switches' kick, the differential voltage across
-    Cs trails the source by lag times its slope; the lag is the least-squares fit of that. The summing nodes
-    count, because their reset switches carry the charging current of Cs.
+    The summing node holds Ctot vsum - Cs vbot when its reset opens, so the input that a sample takes is
+    vbot - (Ctot/Cs) vsum, differential; summing_weight is Ctot/Cs. Just ahead of each normal sample's
+    instant, clear of the switches' kick, that voltage trails the source by lag times its slope, and the
+    lag is the least-squares fit of that.
     """
     for name in PLATES:
         if name not in table:
             raise MeasurementError(f"the run has no column {name}")
+    if not summing_weight >= 1:
+        raise MeasurementError(f"summing-node weight {summing_weight} is below 1")
     time = table["time"]
     when = np.array([sample.time - read_ahead for sample in found if not sample.calibration])
     if len(when) < 2:
         raise MeasurementError("fewer than two normal samples to find the sampling lag")
     source = np.interp(when, time, table["vin"])
-    across = (table[PLATES[0]] - table[PLATES[1]]) - (table[PLATES[2]] - table[PLATES[3]])
-    plates = np.interp(when, time, across)
+    held = (table[PLATES[0]] - table[PLATES[2]]) - summing_weight * (table[PLATES[1]] - table[PLATES[3]])
+    taken = np.interp(when, time, held)
     step = 0.5e-9
     slope = (np.interp(when + step, time, table["vin"]) - np.interp(when - step, time, table["vin"])) / (2 * step)
     if not np.sum(slope ** 2) > 0:
         raise MeasurementError("the source does not move at the sampling instants")
-    lag = float(np.sum((source - plates) * slope) / np.sum(slope ** 2))
+    lag = float(np.sum((source - taken) * slope) / np.sum(slope ** 2))
     if not 0 < lag < 5e-9:
         raise MeasurementError(f"sampling lag {lag * 1e12:.0f} ps is outside 0 to 5 ns")
     return lag

@@ -20,10 +20,9 @@ def run_stage(corner):
     return printed["power_mw"], conversion.read_table(folder / DATA)
 
 
-def residue_model(corner, transfer):
+def residue_model(caps, celsius, transfer):
     """The model's residue for a code and input, offsets, mismatch and noise off."""
-    caps = model.read_capacitances(corner.netlist.read_text())
-    stage = model.Stage(model.Parameters(caps, transfer, 0.0, corner.celsius), mismatch=False, offsets=False, noise=False)
+    stage = model.Stage(model.Parameters(caps, transfer, 0.0, celsius), mismatch=False, offsets=False, noise=False)
 
     def residue_of(vin, flash, pattern):
         sequences = None if pattern is None else words.pattern_bits(pattern)
@@ -38,12 +37,13 @@ def main():
         power, table = run_stage(corner)
         found = conversion.samples(table, corner.vdd, agreement.WARMUP, agreement.NORMAL + agreement.CALIBRATION)
         results = conversion.figures(found, agreement.CALIBRATION)
-        lag = agreement.sampling_lag(table, found)
+        caps = model.read_capacitances(corner.netlist.read_text())
+        lag = agreement.sampling_lag(table, found, caps.summing / caps.sampling)
 
         # ra's transfer at the same corner, after the stage so that the bench holds one core
         transfer_points = model_bench.run_transfer(corner, "transfer")
         transfer = model.Transfer.fit(transfer_points.x, transfer_points.out)
-        stage, residue_of = residue_model(corner, transfer)
+        stage, residue_of = residue_model(caps, corner.celsius, transfer)
         found, transistor, modelled, figure = agreement.compare(table, corner.vdd, residue_of, transfer.coefficients[1], lag)
     except (MeasurementError, model_bench.BenchError, spice.SpiceError, model.ModelError, OSError) as error:
         print(f"stage1: {error}", file=sys.stderr)
@@ -54,7 +54,8 @@ def main():
               f"S {sample.sequence:+d}  vin {vin * 1e3:8.2f} mV  error {sample.error_lsb:+.3f} LSB6  "
               f"residue {theirs * 1e3:8.3f} mV  model {ours * 1e3:8.3f} mV")
     print(f"# model: residue transfer of ra at {corner.name} ({len(transfer_points.x)} levels, {transfer_points.deck}), "
-          f"Cs/Cdac {stage.sampling_gain:.5f} from the netlist, offsets, mismatch and noise off")
+          f"Cs/Cdac {stage.sampling_gain:.5f} and Ctot/Cs {caps.summing / caps.sampling:.4f} from the netlist, "
+          "offsets, mismatch and noise off")
     print(f"power_mw = {power:.4f}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
