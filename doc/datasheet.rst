@@ -197,7 +197,9 @@ power, supply and references X     0.236  0.234  0.132      0.238  0.324     <= 
 =================================  =====  =====  =========  =====  ========  =================
 
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
-quantisation gives 0.5. The outer flash17 thresholds move with the difference between
+quantisation gives 0.5. A residue gain error of 2% moves the conversion error by less
+than a step, so on transistors only the agreement row guards the residue's accuracy.
+The outer flash17 thresholds move with the difference between
 the residue's common mode and the ladder's, by more than 2 mV for each millivolt at
 fast_hot (``cmp_offset17`` with its input common mode moved by 20 mV), so the
 conversion error is most sensitive to the CMFB.
@@ -301,6 +303,11 @@ Comparators, schematic with the kit's mismatch models:
    * - supply current of one comparator at 2 MS/s
      - 0.25 uA
      - same run
+
+The offset row samples mismatch only. At ss and -40 C the far device of the outermost
+flash9 comparator's pair is nearly off, so its threshold also moves systematically at
+cold. The flash's redundancy takes such a shift, and the whole-stage runs at slow_cold
+include it.
 
 Model, calibration and agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

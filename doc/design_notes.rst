@@ -349,3 +349,69 @@ Bench without a row not run
    ``ra_noise`` had no row, and signoff runs only the benches that a row uses, so the
    clean-clone run left it out. The plan's 70 uV budget is now a stretch row, which
    prints the figure at every corner and gates nothing.
+
+Sign-off run time
+-----------------
+
+The whole stage simulated twice a corner
+   The agreement bench ran the stage deck a second time at every corner (8 normal and 4
+   calibration samples), beside a transfer of ``ra`` and the ``blk_bootstrap`` lag, and
+   started two ngspice runs while signoff counted it as one core. A clean-clone run took
+   about 600 core-minutes. ``stage1`` is now the one whole-stage bench: it runs the stage
+   deck, then the transfer of ``ra`` at the same corner, and gives the conversion error,
+   the power and the agreement from that one run.
+
+Solver and step of the stage deck
+   Device evaluation takes about 90% of a whole-stage run, so the time follows the
+   number of Newton iterations. On 8-cycle copies of the deck (2 normal samples, commit
+   eb0891f) KLU took 282 s of CPU at tt and 330 s at fast. A truncation tolerance of 20
+   saved 20% and 22% and moved no residue by more than 25 uV at the output, and reltol
+   1e-3 saved 37% at tt but moved residues by 146 uV. Both together stopped with
+   "timestep too small" at tt and at fast, and KLU with trtol 20 alone stopped the same
+   way in a full run at slow_cold (at 7.53 us, on node vdd) and in two runs with 100 Ohm
+   references. KLU alone and trtol 20 alone each finished slow_cold (666 and 684 s of
+   CPU), so the deck keeps KLU alone. With it the stage converted as before on the old
+   loads (``signoff sim`` at tt and fast on commit eb0891f): 0.5718 and 0.5325 LSB6
+   against 0.572 and 0.533 in the last clean-clone run, and 0.2365 and 0.2383 mW against
+   0.236 and 0.238.
+
+Sampling lag taken from the bottom plates alone
+   The first version of the agreement took the sampling lag from the bottom plates of Cs
+   against the source (302 ps at fast_hot) and missed the row there, 0.1019%. The reset
+   switches of the summing nodes carry the charging current of Cs, and the summing node
+   holds Ctot vsum - Cs vbot when they open, so the held input is vbot - (Ctot/Cs) vsum.
+   Across Cs without the weight (770 ps at slow) the row still missed at slow, 0.1177%.
+   With the weight Ctot/Cs = 2.39 from the netlist the lag is 331 to 1302 ps and the
+   figure 0.009% to 0.062% at the five corners (the data of ``signoff sim`` ``stage1`` at
+   the five corners on commit 8e699c8, read again). A lag fitted to the residues
+   themselves would be 15 to 20% longer still (560 ps at tt, about 1.5 ns at slow); the
+   cause of that rest was not found.
+
+Stage-2 phases renamed the phi2e vector
+   Once the stage brought phi2e out for stage 2, ``v(xdut.phi2e)`` no longer existed,
+   because a port takes the name of the outer net, and the first runs wrote no data. The
+   decks and the conversion script read ``v(phi2e)``.
+
+Residue transfers at a 0.5 ns step
+   ``ra_linearity`` forced a 0.5 ns step over 37 cycles and ran a second transient at
+   27 C and 1.2 V that the model bench repeats, so it took 703 s of CPU at tt. Against a
+   reference with the 0.5 ns step and reltol 1e-5, the old deck's own residues were off by
+   2.8 uV at tt and 7.8 uV at fast, and a 5 ns step at reltol 1e-5 moved them by 3.1 uV at
+   fast. A 2 ns step at reltol 1e-5 with KLU stays within 0.6 and 0.7 uV of the reference
+   and takes 266 s at tt and 242 s at fast for the corner's transient alone; the gain
+   drift now comes from the model bench. The model's transfers take the same settings
+   and run one after another (125 s at tt, 240 s at fast, against 169 and 313 s). Old
+   and new figures at tt and fast: departure from the fit 0.00089 and 0.00091 mV, 0.00127
+   and 0.00095 mV (reference 0.00092); SNDR after trim 59.783 and 59.785 dB, 59.937 and
+   59.932 dB; calibration error 0.0537 and 0.0541 LSB. The trim words were made again
+   with the new deck (tt 130670 against 130671, ss 130723 and -1 against 130736 and 0).
+
+Routing of the correction logic
+   Detailed routing took 26 of the flow's 33 core-minutes (two threads): its first pass
+   left 3803 violations, nearly all Metal2 spacing and shorts, while Metal4 and Metal5
+   were 3% and 1% used. One site of padding beside every cell and a 0.75 global-route
+   adjustment on Metal2 move long vertical runs to Metal4, and the router finishes in
+   four passes. The flow now takes 13.4 core-minutes, with 0 violations and setup and
+   hold slack of 389.22 and 0.273 ns at slow and 395.58 and 0.114 ns at fast (10963
+   cells, 124617 um2).
+
