@@ -125,7 +125,7 @@ mismatch: setup netlists
 	signoff sim $(RECORDS) ra_linearity stage1 --corner tt -j 8 --out build/records/mismatch
 
 # references through a higher source resistance and smaller decoupling, for the datasheet's ports table
-REFERENCE_RESISTANCE ?= 100,200,300
+REFERENCE_RESISTANCE ?= 30,50,100,200,300
 REFERENCE_DECOUPLING ?= 100p,1n
 
 reference: setup netlists layout
