@@ -41,9 +41,10 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
        sampling instants, so a single different flash9 decision moved one residue by
        delta (3.6% of full scale against a 0.1% row).
      - serious
-     - The agreement bench drives the model with the transistor run's own d1 and t
-       codes and phi1e instants, with offsets and noise off.
-     - ``agreement`` at every corner in CI (``residue_rms_pct``). Its tests check
+     - The model is driven with the transistor run's own d1 and t codes and phi1e
+       instants, with offsets and noise off. Since finding C7 this is the ``stage1``
+       run itself.
+     - ``stage1`` at every corner in CI (``residue_rms_pct``). Its tests check
        known answers: identical residues give 0, one flash code off in 12 samples
        gives delta/sqrt(12), a sampling instant 1 ns late gives the input's slope
        times 1 ns, and a sample 0.5 mV above a flash9 threshold whose comparator
@@ -66,7 +67,8 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
        the load and takes the phase margin from about 65 to about 50 degrees.
      - serious
      - A stage-2 stand-in (0.75 pF cap_cmim a side behind a switch closed in phi2,
-       reset in phi1) loads resp/resn in every bench that drives them.
+       reset in phi1) loads resp/resn in every bench that drives them. In the whole
+       stage it is clocked by the stage's own phi2e and phi1 (finding C4).
      - ``ra_loop`` pm_deg at tt and slow with and without the stand-in, recorded in
        the datasheet.
    * - R5
@@ -94,10 +96,11 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
      - 24 whole-circuit cycles a corner would take 17 to 26 minutes, near the
        sign-off time-out, and the model bench repeated the whole circuit.
      - serious
-     - stage1 runs 12 normal and 4 calibration cycles, the agreement run is a bench
-       of its own, and each bench's time was measured and set as its ``minutes``.
-     - Two whole-circuit cycles timed at slow_cold (``make timing``), and the time
-       of every bench printed in the CI log after ``signoff run``.
+     - stage1 runs 12 normal and 4 calibration cycles, and each bench's time was
+       measured and set as its ``minutes``. The agreement first had a bench of its
+       own, which simulated the stage a second time (finding C7).
+     - Two whole-circuit cycles timed at slow_cold (``make timing``), and the wall
+       and CPU minutes of every bench printed in the CI log by ``make times``.
    * - R8
      - An undecided flash9 comparator left the DAC unit at vcm while d1 has only two
        states, so the recombination was off by delta/2.

@@ -14,55 +14,53 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Extracted figures come from the clean-clone run of `.ci/run` on commit 25f3302 (about 44 minutes): the whole stage, start-up, bias and the residue transfer from `signoff run signoff/viepipe.toml`, which simulates the drawn `ra` from its extracted netlist, the loop and the noise also from `signoff run signoff/ra.toml`; the closed-loop gain, its drift and the common-mode error, which no row takes, from `signoff sim signoff/viepipe.toml ra_linearity` at the five corners on commit c62dbc4 (same layout and benches; the rows it shares with CI gave the same values). Schematic figures come from the clean-clone run of `.ci/run` on commit 9edd28a, when `signoff/viepipe.toml` used the schematic of `ra` (the schematics have not changed since), and the schematic noise from `signoff sim signoff/viepipe.toml ra_noise` on commit 799e622. The model's figures come from `signoff sim signoff/viepipe.toml model` at the five corners, the logic's from `signoff sim signoff/viepipe.toml logic_bench logic_reset` and `logic_flow`, all on commit c2d88f7, and the agreement from `signoff sim signoff/viepipe.toml agreement` at the five corners (commits 4ca6270 and ce1c158, the same agreement code). The clean-clone run of `.ci/run` on commit fde0574 (84 minutes) gave the same model, agreement and logic figures, with `SIGNOFF PASS` on both configurations and all four planted faults caught. The datasheet has every figure with its run.
+Every figure in the tables comes from the clean-clone run of `.ci/run` on commit 0cc467a: `signoff run signoff/viepipe.toml` and `signoff run signoff/ra.toml`, both `SIGNOFF PASS` with all four planted faults caught. `ra` is simulated from its extracted netlist and the other cells from their schematics with estimated wire loads, including those of the nets that run across the arrays. The other records come from these runs:
+
+| run | commit | what it gave |
+|---|---|---|
+| clean-clone `.ci/run` | 0cc467a | every row at the five corners; 32.2 minutes on 8 cores and 181.7 core-minutes in all (user plus system), each bench's wall and CPU minutes from `make times` |
+| `make reference` (`stage1_reference` at tt) | 8e699c8, 32180f1 (the same stage deck and cells) | the references' largest source resistance and their decoupling (datasheet, Ports) |
+| `make trim` | 75bbb8e | the trim words in `doc/trim_words.csv` |
+| `make stage1` from a fresh clone, empty home folder | 32180f1 | the main job at tt: 0.5741 LSB6, 0.2396 mW, agreement 0.0329 % |
+| clean-clone `.ci/run` | 9edd28a | the schematic figures of `ra` in the datasheet, before the wire estimates of the arrays |
+| `make crossings`, `make mismatch` | c62dbc4 | crossings and mismatch records in the datasheet, before the wire estimates of the arrays |
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | schematic ra | 0.568 |  |  |  |  |
-|  |  | extracted ra | 0.572 |  |  |  |  |
-| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | schematic ra | 0.568 | 0.769 | 0.769 | 0.534 | 0.765 |
-|  |  | extracted ra | 0.572 | 0.771 | 0.771 | 0.533 | 0.766 |
-| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | schematic ra | 0.236 | 0.234 | 0.132 | 0.238 | 0.324 |
-|  |  | extracted ra | 0.236 | 0.234 | 0.132 | 0.238 | 0.324 |
-| residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | schematic | 78.0 | 78.5 | 81.3 | 78.1 | 75.8 |
-|  |  | extracted | 76.4 | 76.9 | 80.0 | 76.5 | 74.1 |
-| common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | schematic | 67.0 | 69.6 | 70.1 | 66.4 | 67.4 |
-|  |  | extracted | 66.8 | 69.7 | 70.3 | 66.4 | 68.0 |
-| bias start-up, 1 us / 1 ms ramp (`ra_startup`) | <= 10 us | schematic | 0.14 / 0.00 | 0.38 / 0.00 | 0.14 / 0.00 | 0.00 / 0.00 | 0.06 / 0.00 |
-|  |  | extracted | 0.15 / 0.00 | 0.47 / 0.00 | 0.22 / 0.00 | 0.00 / 0.00 | 0.04 / 0.00 |
-| bias current after start-up (`ra_bias_started`) | >= 1 uA | schematic | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
-|  |  | extracted | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
-| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | schematic | 0.0001 | 0.0055 | 0.0195 | 0.0017 | 0.0050 |
-|  |  | extracted | 0.0009 | 0.0113 | 0.0162 | 0.0013 | 0.0067 |
+| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | extracted ra | 0.5741 |  |  |  |  |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | extracted ra | 0.5741 | 0.7714 | 0.7715 | 0.5315 | 0.7663 |
+| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | extracted ra | 0.2396 | 0.2365 | 0.1349 | 0.2423 | 0.3271 |
+| residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | extracted | 76.4 | 76.9 | 80.0 | 76.5 | 74.1 |
+| common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | extracted | 66.8 | 69.7 | 70.3 | 66.4 | 68.0 |
+| bias start-up, 1 us / 1 ms ramp (`ra_startup`) | <= 10 us | extracted, real flash17 load | 0.15 / 0.00 | 0.47 / 0.00 | 0.26 / 0.00 | 0.00 / 0.00 | 0.04 / 0.00 |
+| bias current after start-up (`ra_bias_started`) | >= 1 uA | extracted | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
+| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | extracted | 0.0009 | 0.0113 | 0.0160 | 0.0010 | 0.0067 |
 | flash comparator offset sigma, outermost flash9, 30 samples (`comparator_offset`) | <= 10 mV | schematic | 5.5 |  |  |  |  |
-| SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.78 | 59.63 | 59.88 | 59.94 | 58.91 |
-| SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.32 | 59.20 | 59.96 | 59.09 | 57.10 |
+| SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.78 | 59.62 | 59.84 | 59.93 | 58.91 |
+| SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.32 | 59.20 | 59.95 | 59.10 | 57.11 |
 | calibration error at the residue edge (`calibration`) | <= 0.1 LSB | model and logic in Verilator | 0.054 | 0.054 | 0.054 | 0.054 | 0.054 |
-| model against transistors (`model_agreement`) | <= 0.1 % | model and whole stage, extracted ra | 0.0372 | 0.0799 | 0.0904 | 0.0086 | 0.0525 |
+| model against transistors (`model_agreement`) | <= 0.1 % | model and the whole-stage run, extracted ra | 0.0329 | 0.0622 | 0.0595 | 0.0089 | 0.0194 |
 | logic bench failures (`logic_bench`) | 0 | RTL in Verilator | 0 |  |  |  |  |
 | unknown outputs after reset (`logic_reset`) | 0 | RTL in Icarus | 0 |  |  |  |  |
 | route violations (`logic_route`) | 0 | OpenROAD flow | 0 |  |  |  |  |
-| setup / hold slack at slow, 5% derate (`logic_setup_slow`, `logic_hold_slow`) | >= 0 ns | OpenROAD flow | 389.26 / 0.233 |  |  |  |  |
-| setup / hold slack at fast, 5% derate (`logic_setup_fast`, `logic_hold_fast`) | >= 0 ns | OpenROAD flow | 395.60 / 0.098 |  |  |  |  |
+| setup / hold slack at slow, 5% derate (`logic_setup_slow`, `logic_hold_slow`) | >= 0 ns | OpenROAD flow | 389.22 / 0.273 |  |  |  |  |
+| setup / hold slack at fast, 5% derate (`logic_setup_fast`, `logic_hold_fast`) | >= 0 ns | OpenROAD flow | 395.58 / 0.114 |  |  |  |  |
 
-Design targets of the plan, printed beside the rows:
+Design targets of the plan, printed beside the rows (same run):
 
 | target | plan | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| departure from the fit (uV) | <= 100 | schematic | 0.1 | 5.5 | 19.5 | 1.7 | 5.0 |
-|  |  | extracted | 0.9 | 11.3 | 16.2 | 1.3 | 6.7 |
-| DC loop gain (dB) | >= 46 at slow (OTA gain 66 dB) | schematic | 58.7 | 56.0 | 58.1 | 58.4 | 45.5 |
-|  |  | extracted | 57.6 | 55.2 | 57.0 | 57.4 | 45.5 |
-| closed-loop gain drift from 27 C, 1.2 V (%) | <= 0.2 | schematic | +0.000 | -0.037 | +0.158 | -0.023 | -0.355 |
-|  |  | extracted | +0.000 | -0.043 | +0.131 | -0.016 | -0.360 |
-| output common-mode error, end of phi2 (mV) | <= 5 | schematic | 2.9 | 7.4 | 3.3 | 7.6 | 5.8 |
-|  |  | extracted | 5.8 | 5.3 | 1.6 | 13.1 | 3.1 |
-| amplifier noise, input-referred, .noise estimate (uV rms) | <= 70 at 105 C | schematic | 136 | 146 | 117 | 127 | 155 |
-|  |  | extracted | 135 | 145 | 117 | 127 | 155 |
+| departure from the fit (uV) | <= 100 | extracted | 0.9 | 11.3 | 16.0 | 1.0 | 6.7 |
+| DC loop gain (dB) | >= 55 | extracted | 57.6 | 55.2 | 57.0 | 57.4 | 45.5 |
+| closed-loop gain drift from 27 C, 1.2 V (`alpha1_drift_pct` of the model, %) | <= 0.1 | model, extracted ra | 0 | -0.019 | +0.159 | -0.018 | -0.357 |
+| output common-mode error, end of phi2 (mV) | <= 5 | extracted | 5.8 | 5.3 | 1.6 | 13.1 | 3.1 |
+| amplifier noise, input-referred, .noise estimate (uV rms) | <= 90 at 105 C | extracted | 135 | 145 | 117 | 127 | 155 |
 
-The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. Its first drawn version held the output common mode 36 mV above vcm (clock gate stubs beside the CMFB's refresh nodes, see the design notes), and the whole stage missed the conversion row with it; the layout was mended. The plan's targets for noise, gain drift at fast_hot and the common-mode error at fast are missed and stand in `signoff/pending`, as does the 60 dB SNDR stretch (58.9 to 59.9 dB in the model), which the amplifier noise holds back.
+The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. The plan's targets for noise, gain drift and common-mode error are missed and stand in `signoff/pending`, as does the 60 dB SNDR stretch (58.9 to 59.9 dB in the model). At fast_hot both the amplifier noise and the gain drift after the 27 C trim hold the stretch back. Findings C1, C2, C3, C5 and C10 of the design review belong to the next revision of the residue amplifier and stand in `signoff/pending` too.
 
-Recorded once outside CI (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block meets its rows (`make crossings` on commit c62dbc4: `ra` extracted, the other cells on their schematics). With the kit's mismatch models at tt (the runs of `make mismatch` on commit c62dbc4, fixed seeds, `ra` extracted, the other cells on their schematics), the departure from the fit stays at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converts with at most 0.766 LSB6 in 3 samples of `stage1`.
+The whole stage is simulated once a corner. The `stage1` bench runs the stage, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement). The clean-clone run took 32.2 minutes, against an aim of 30, because its longest benches (`stage1`, about 15 minutes of one core a corner) and the rerun of the model under the sample-capacitor fault (about 7 minutes) follow one another; it stands in `signoff/pending`.
+
+Recorded once outside CI on earlier commits (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block met its rows (`make crossings` on commit c62dbc4). With the kit's mismatch models at tt (`make mismatch` on commit c62dbc4, fixed seeds), the departure from the fit stayed at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converted with at most 0.766 LSB6 in 3 samples of `stage1`. Both predate the wire estimates of the arrays and the clocked stage-2 load, and were not run again.
 
 ## Using it
 
@@ -70,12 +68,12 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, 
 
 | command | what it does |
 |---|---|
-| `make stage1` | the main job: installs the Python packages, netlists the schematics and runs the whole stage on transistors at the typical corner, printing its conversion error and power |
-| `make test` | installs the same, draws `ra`, runs the Python tests, then `signoff run` on each configuration in `signoff/` (`viepipe.toml` over every corner, `ra.toml` with DRC, LVS and the planted faults), and prints each bench's run time and the open items |
+| `make stage1` | the main job: installs the Python packages, netlists the schematics, draws `ra` and runs the whole stage on transistors at the typical corner, printing its conversion error, power and agreement with the model |
+| `make test` | installs the same, draws `ra`, runs the Python tests, then `signoff run` on each configuration in `signoff/` (`viepipe.toml` over every corner, `ra.toml` with DRC, LVS and the planted faults), and prints each bench's wall and CPU minutes (`make times`, read from /proc while signoff runs) and the open items |
 | `make layout` | draws `ra` with Magic into `build/layout/ra.gds` |
 | `make trim` | the trim procedure: calibration of the model through the estimator in Verilator at 27 C and 1.2 V on each process (tt, ss, ff), written into `doc/trim_words.csv`, which the datasheet and the `model` bench read |
 | `make plots` | the datasheet's plots, from the runs that the datasheet names |
-| `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, and the design-review records |
+| `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, the design-review records, and the whole stage with its references behind 30 to 300 Ohm (`make reference`) |
 
 `bash .ci/run` does what CI does: `make setup` and `make test` with an empty home folder.
 
