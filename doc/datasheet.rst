@@ -60,6 +60,30 @@ phi2e, phi2eb       out        clockgen's phi2e and its complement: stage 2 samp
                                residue while phi2e is high and holds it from its fall
 ==================  =========  ====================================================
 
+The references must come from sources of at most 10 Ohm each, decoupled by 100 nF,
+which is how every bench feeds them. The ladder draws 31 uA from vrefp into vrefn at tt,
+so a source resistance R narrows the reference span by 62 uA times R, and each phi2 takes
+about 0.9 pC from each reference. With 30 to 300 Ohm on vrefp, vrefn and vcm alike, and
+either 100 pF or 1 nF of decoupling, the stage still meets the all-corner conversion row
+at tt (0.766 LSB6, one or two near-full-scale samples one flash17 code off) but not the
+0.75 LSB6 row of the typical corner, and the decoupling made no difference. With 1 kOhm
+it converts with 2.8 LSB6 (100 pF) and 3.5 LSB6 (1 nF).
+
+==============  ==============  ======================  ==================
+source          decoupling      conversion error at tt  run
+==============  ==============  ======================  ==================
+10 Ohm          100 nF          0.574 LSB6              ``stage1`` in CI
+30 Ohm          100 pF, 1 nF    0.766 LSB6 (rms 0.383)  ``make reference``
+50 to 300 Ohm   100 pF, 1 nF    0.766 LSB6 (rms 0.431)  ``make reference``
+1 kOhm          100 pF, 1 nF    2.77, 3.52 LSB6         first sweep
+==============  ==============  ======================  ==================
+
+The ``make reference`` runs are ``stage1_reference`` of ``benches/records.toml`` on
+commits 8e699c8 and 32180f1 (the same stage deck and cells as the CI run). The 1 kOhm
+runs come from a first sweep on commit 1fef49d, whose deck also had a truncation
+tolerance of 20 (see the design notes, Solver and step of the stage deck); its 300 Ohm
+runs gave the same 0.766 LSB6 as the later ones.
+
 The stage converts as ``vin = (4 p + S - 16) delta/4 + (q - 8) delta/8`` with
 delta = 150 mV, p the number of d1 bits set, q the number of d2 bits set and
 S = t1 + t2 + t3 in calibration (0 in normal mode).
@@ -164,7 +188,8 @@ The CMFB holds its sense node as charge, so no DC operating point sets the outpu
 common mode. The whole-stage benches take the operating point with every comparator's
 SR latch reset by initial condition, hold phi1 for 2 us while a weak source moves
 charge onto the sense node until the output common mode is vcm, and then start the
-clock. Two cycles are left unscored. In a chip this is the settling after power-up,
+clock. The stage-2 stand-in is reset to vcm in that time, because its reset follows the
+stage's phi1. Two cycles are left unscored. In a chip this is the settling after power-up,
 about five cycles with the refresh capacitors at three times the sense capacitors.
 
 Results
@@ -173,27 +198,28 @@ Results
 .. |sim| replace:: ``signoff sim signoff/viepipe.toml``
 
 Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
-sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked S have the
-schematic of ``ra`` and come from the clean-clone ``.ci/run`` of commit 9edd28a
-(``signoff run signoff/viepipe.toml``, when that configuration used the schematic); rows
-marked X have the extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit
-25f3302 (|sim| ``stage1`` at the five corners on commit c62dbc4, with the same layout,
-gave the same figures). The other
-cells are schematics with estimated wire loads in both.
+sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked X have the
+extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit 0cc467a, with wire
+estimates on the phase lines, decoder outputs and comparator outputs that run across the
+arrays (0.2 fF/um, from the drawn ``ra``'s extracted tracks) and the stage-2 stand-in
+clocked by the stage's own phi2e and phi1. Rows marked S have the schematic of ``ra``
+and come from the clean-clone ``.ci/run`` of commit 9edd28a, before those loads
+(``signoff run signoff/viepipe.toml``, when that configuration used the schematic). The
+other cells are schematics with estimated wire loads in both.
 
 =================================  =====  =====  =========  =====  ========  =================
 figure                             tt     slow   slow_cold  fast   fast_hot  row              
 =================================  =====  =====  =========  =====  ========  =================
 conversion error, worst (LSB6) S   0.568  0.769  0.769      0.534  0.765     <= 0.75 (tt), 1.0
-conversion error, worst (LSB6) X   0.572  0.771  0.771      0.533  0.766     <= 0.75 (tt), 1.0
+conversion error, worst (LSB6) X   0.574  0.771  0.772      0.532  0.766     <= 0.75 (tt), 1.0
 conversion error, normal cycles S  0.568  0.769  0.769      0.534  0.765                      
-conversion error, normal cycles X  0.572  0.771  0.771      0.533  0.766                      
+conversion error, normal cycles X  0.574  0.771  0.772      0.532  0.766                      
 conversion error, calibration S    0.000  0.000  0.000      0.000  0.000                      
 conversion error, calibration X    0.000  0.000  0.000      0.000  0.000                      
 conversion error, rms (LSB6) S     0.334  0.467  0.492      0.322  0.454                      
-conversion error, rms (LSB6) X     0.336  0.472  0.493      0.321  0.457                      
+conversion error, rms (LSB6) X     0.337  0.474  0.494      0.321  0.459                      
 power, supply and references S     0.236  0.234  0.132      0.238  0.324     <= 0.8 mW (tt)   
-power, supply and references X     0.236  0.234  0.132      0.238  0.324     <= 0.8 mW (tt)   
+power, supply and references X     0.240  0.237  0.135      0.242  0.327     <= 0.8 mW (tt)   
 =================================  =====  =====  =========  =====  ========  =================
 
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
@@ -209,16 +235,17 @@ With the first drawn version of ``ra`` the whole stage missed the conversion row
 commit 1f084ca): its output common mode was about 30 mV above vcm, and one flash17 code
 came out wrong on a sample whose residue lay midway between two thresholds. The layout
 was mended (see `Layout of the residue amplifier`_); the X rows above are the mended
-one.
+one. With the old loads, on commit 25f3302, the mended layout gave 0.572, 0.771, 0.771,
+0.533 and 0.766 LSB6 and 0.236 mW at tt, so the wire estimates of the arrays moved the
+conversion by at most 0.002 LSB6 and added about 4 uW.
 
 Residue amplifier at every corner. Schematic figures (S) come from the same CI run of
 commit 9edd28a, except the noise, which that run left out because no row used
 ``ra_noise`` then (it comes from |sim| ``ra_noise`` on commit 799e622). Extracted
-figures (X) are of the mended layout: the loop, the noise, start-up, bias and the
-departure from the fit from the clean-clone ``.ci/run`` of commit 25f3302, and the
-closed-loop gain, its drift and the common-mode error, which no row takes, from |sim|
-``ra_linearity`` at the five corners on commit c62dbc4 (same layout and bench; its
-departures from the fit equal those of the CI run).
+figures (X) are of the mended layout and come from the clean-clone ``.ci/run`` of commit
+0cc467a, with the real flash17 on ``ra`` in the start-up bench and the wire estimates of
+the comparators. The gain drift there is the model bench's alpha1 drift from the same
+run, because ``ra_linearity`` now runs the corner alone.
 
 ===================================  ======  ======  =========  ======  ========  =============
 figure (S schematic, X extracted)    tt      slow    slow_cold  fast    fast_hot  row (target) 
@@ -229,23 +256,23 @@ phase margin, common mode (deg) S    67.0    69.6    70.1       66.4    67.4    
 phase margin, common mode (deg) X    66.8    69.7    70.3       66.4    68.0                   
 loop crossover (MHz) S               10.0    8.3     6.8        11.6    12.2                   
 loop crossover (MHz) X               9.8     8.1     6.6        11.3    11.9                   
-DC loop gain (dB) S                  58.7    56.0    58.1       58.4    45.5      (46 at slow) 
+DC loop gain (dB) S                  58.7    56.0    58.1       58.4    45.5      (55)         
 DC loop gain (dB) X                  57.6    55.2    57.0       57.4    45.5                   
 start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00    0.06      <= 10        
-start-up, 1 us ramp (us) X           0.15    0.47    0.22       0.00    0.04                   
+start-up, 1 us ramp (us) X           0.15    0.47    0.26       0.00    0.04                   
 start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00    0.00      <= 10        
 start-up, 1 ms ramp (us) X           0.00    0.00    0.00       0.00    0.00                   
 bias current (uA) S                  4.73    5.65    2.67       4.09    7.98      >= 1         
 bias current (uA) X                  4.73    5.65    2.67       4.09    7.98                   
 departure from the fit (uV) S        0.1     5.5     19.5       1.7     5.0       <= 600 (100) 
-departure from the fit (uV) X        0.9     11.3    16.2       1.3     6.7                    
+departure from the fit (uV) X        0.9     11.3    16.0       1.0     6.7                    
 closed-loop gain S                   4.0036  4.0029  4.0107     4.0012  3.9879                 
 closed-loop gain X                   3.9911  3.9914  3.9984     3.9876  3.9739
-gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     -0.023  -0.355    (0.2)        
-gain drift from 27 C, 1.2 V (%) X    +0.000  -0.043  +0.131     -0.016  -0.360
+gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     -0.023  -0.355    (0.1)        
+gain drift from 27 C, 1.2 V (%) X    +0.000  -0.019  +0.159     -0.018  -0.357
 output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6     5.8       (5)          
 output CM error, end of phi2 (mV) X  5.8     5.3     1.6        13.1    3.1                    
-noise, input-referred (uV rms) S     136     146     117        127     155       (70 at 105 C)
+noise, input-referred (uV rms) S     136     146     117        127     155       (90 at 105 C)
 noise, input-referred (uV rms) X     135     145     117        127     155                    
 ===================================  ======  ======  =========  ======  ========  =============
 
@@ -256,10 +283,10 @@ estimate from ``.noise`` of ``ra`` held in phi2 with its capacitors and loads,
 integrated and referred to the stage input, because ngspice has no periodic noise
 analysis.
 
-The plan's targets that are missed are in ``signoff/pending``: noise (70 uV at 105 C,
-traded against power in the design notes), gain drift at fast_hot (0.2%) and the
-common-mode error (5 mV; 13.1 mV extracted at fast, where the whole stage still
-converts with 0.533 LSB6).
+The plan's targets that are missed are in ``signoff/pending``: noise (90 uV at 105 C,
+traded against power in the design notes), gain drift (0.1%; -0.357% at fast_hot) and
+the common-mode error (5 mV; 13.1 mV extracted at fast, where the whole stage still
+converts with 0.532 LSB6).
 
 .. image:: residue_transfer.png
    :alt: residue transfer of ra at tt and its departure from the gain-plus-cubic fit,
@@ -312,8 +339,8 @@ include it.
 Model, calibration and agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's figures come from |sim| ``model --corner tt,slow,slow_cold,fast,fast_hot``
-on commit c2d88f7, with ``ra`` extracted and the other cells' capacitors from their
+The model's figures come from the ``model`` bench in the clean-clone ``.ci/run`` of commit
+0cc467a, with ``ra`` extracted and the other cells' capacitors from their
 schematics (`Model`_ says what it contains). SNDR is taken with the trim words of the
 corner's process from ``make trim`` (`Trim procedure`_) and again with the correction
 off. The noise figures are estimates from ``.noise`` and from the netlist's capacitors.
@@ -321,27 +348,29 @@ off. The noise figures are estimates from ``.noise`` and from the netlist's capa
 =========================================  =======  =======  =========  =======  ========  ==================
 figure (model)                             tt       slow     slow_cold  fast     fast_hot  row (target)
 =========================================  =======  =======  =========  =======  ========  ==================
-SNDR after trim (dB)                       59.78    59.63    59.88      59.94    58.91     >= 58 (stretch 60)
-SNDR with the correction off (dB)          59.32    59.20    59.96      59.09    57.10     printed
+SNDR after trim (dB)                       59.78    59.62    59.84      59.93    58.91     >= 58 (stretch 60)
+SNDR with the correction off (dB)          59.32    59.20    59.95      59.10    57.11     printed
 calibration error at x = +-delta/2 (LSB)   0.054    0.054    0.054      0.054    0.054     <= 0.1
-fifth-order bias, predicted (LSB)          -0.0001  -0.0001  -0.0001    -0.0002  -0.0002
-alpha1 drift from 27 C, 1.2 V (%)          0        -0.029   +0.148     -0.019   -0.358    (0.2)
-alpha3 drift (steps per unit cubed)        0        -0.009   -0.285     +0.001   -0.130
+fifth-order bias, predicted (LSB)          0.0000   -0.0002  -0.0002    -0.0001  -0.0001
+alpha1 drift from 27 C, 1.2 V (%)          0        -0.019   +0.159     -0.018   -0.357    (0.1)
+alpha3 drift (steps per unit cubed)        0        +0.008   -0.269     0.000    -0.131
 bench's own trim words against the table   equal    equal    equal      equal    equal
-amplifier noise, input-referred (uV)       135.5    145.4    116.8      126.8    154.7     (70 at 105 C)
+amplifier noise, input-referred (uV)       135.5    145.4    116.8      126.8    154.7     (90 at 105 C)
 kT/C noise, input-referred (uV)            96.7     108.6    85.3       85.3     108.6     (108 at 105 C)
 total noise, input-referred (uV)           166.5    181.5    144.6      152.8    189.0
 =========================================  =======  =======  =========  =======  ========  ==================
 
 The calibration error (0.054 LSB) comes mostly from the mismatch of the six sequence
-units, which the estimator takes for gain: the words of tt are 2041.73 steps per unit
+units, which the estimator takes for gain: the words of tt are 2041.72 steps per unit
 against 2043.47 from the least-squares fit of the transistor transfer. The correction
 matters most at fast_hot, where the loop gain is lowest (1.8 dB of SNDR). At slow_cold
-the closed-loop gain drifts up by 0.15% from the trim condition and the words of ss
+the closed-loop gain drifts up by 0.16% from the trim condition and the words of ss
 leave a slightly larger gain error than the nominal words, so the trimmed SNDR is
-0.07 dB below the untrimmed one there. The stretch of 60 dB is missed at every corner
-because the amplifier noise is about twice the plan's budget (see the design notes,
-Noise against power).
+0.11 dB below the untrimmed one there. The stretch of 60 dB is missed at every corner.
+The amplifier noise (117 to 155 uV) is well above the plan's budget everywhere (see the
+design notes, Noise against power), and at fast_hot the gain drift after the 27 C trim
+(-0.36%, from a DC loop gain of 45.5 dB) costs about as much as all the noise together,
+so noise alone does not hold the stretch back there (review findings C1 and C2).
 
 .. image:: correction.png
    :alt: error of the corrected residue against the amplifier input, tt and fast_hot,
@@ -356,29 +385,31 @@ the residue word of the fitted transfer without noise, corrected with the trim w
 with the correction off, and the 4096-sample record's spectrum. The shaded band is the
 residue range of normal mode.
 
-Agreement with the transistors (``agreement``, 8 normal and 4 calibration samples of the
-whole stage, residue RMS difference input-referred, as a share of full scale):
+Agreement with the transistors, from the ``stage1`` bench of the same clean-clone run
+(12 normal and 4 calibration samples of the whole stage, residue RMS difference
+input-referred, as a share of full scale):
 
 =============================  ======  ======  =========  ======  ========  ======
 figure                         tt      slow    slow_cold  fast    fast_hot  row
 =============================  ======  ======  =========  ======  ========  ======
-model against transistors (%)  0.0372  0.0799  0.0904     0.0086  0.0525    <= 0.1
-sampling lag (ps)              546     1027    1282       368     580
-run time (s)                   1073    1218    1347       1349    1299
+model against transistors (%)  0.0329  0.0622  0.0595     0.0089  0.0194    <= 0.1
+sampling lag (ps)              478     1302    583        331     877
 =============================  ======  ======  =========  ======  ========  ======
 
-The agreement figures come from |sim| ``agreement --corner tt`` on commit 4ca6270 and
-|sim| ``agreement --corner slow,slow_cold,fast,fast_hot -j 4`` on commit ce1c158, with
-the same agreement code; ``ra`` is extracted in both the stage and the model's transfer.
-The model takes each sample's input a sampling lag before its phi1e instant, the lag of
-the bootstrap switch and the source behind the input that ``blk_bootstrap`` measures at
-the same corner. Without that lag the figure was 0.187% at slow and 0.122% at fast_hot
-(see the design notes). The largest sample differences are about 1.5 mV input-referred,
-on samples near the input's zero crossings, where a sampling-instant error of 0.5 ns
-shows most.
+After the stage, the bench simulates the transfer of ``ra`` at the same corner (the
+model bench's 13-level deck) and fits it to fifth order. The model, with offsets,
+mismatch and noise off, takes each sample's committed flash9 code, sequence bits and
+phi1e instant from the run, and the input one sampling lag before that instant. The lag
+comes from the same run: just ahead of each instant the summing node holds
+Ctot vsum - Cs vbot, so the input it takes is vbot - (Ctot/Cs) vsum, differential, and
+the lag is the least-squares delay of that voltage behind the source (Ctot/Cs = 2.39
+from the netlist). With the bottom plates alone the lag was about 300 ps and the row
+missed at fast_hot (see the design notes). A lag fitted to the residues themselves would
+be 15 to 20% longer again, whose cause was not found, so the figures above carry that
+part.
 
-Correction logic (`Correction logic`_), from |sim| ``logic_bench logic_reset`` on commit
-c2d88f7 and |sim| ``logic_flow`` on the same commit (28 minutes with ``NUM_CORES=3`` beside other runs):
+Correction logic (`Correction logic`_), from the clean-clone ``.ci/run`` of commit 0cc467a
+(the flow took 9.1 minutes on two threads, 14.1 core-minutes):
 
 ====================================  ===================  ===========
 figure                                value                row
@@ -386,13 +417,13 @@ figure                                value                row
 logic bench failures                  0                    0
 unknown outputs after reset (Icarus)  0                    0
 route violations                      0                    0
-setup slack, slow (ns)                389.26               >= 0
-hold slack, slow (ns)                 0.233                >= 0
-setup slack, fast (ns)                395.60               >= 0
-hold slack, fast (ns)                 0.098                >= 0
-standard cells                        11034
-cell area (um2)                       126480
-power at 2 MHz, typical (uW)          118
+setup slack, slow (ns)                389.22               >= 0
+hold slack, slow (ns)                 0.273                >= 0
+setup slack, fast (ns)                395.58               >= 0
+hold slack, fast (ns)                 0.114                >= 0
+standard cells                        10963
+cell area (um2)                       124617
+power at 2 MHz, typical (uW)          106
 ====================================  ===================  ===========
 
 The flow runs the kit's stock OpenROAD scripts from synthesis to the final layout with
@@ -600,16 +631,20 @@ R5 and R17, ordering of offsets (``cmp_offset`` and ``cmp_offset17``, 30 samples
    Outermost flash17 5.6 mV and centre flash17 5.3 mV (with the gate resistors),
    outermost flash9 and centre flash9 in the table above.
 
-R7, run time (``make timing`` and ``make test``)
+R7 and C7, run time (``make timing`` and ``make test``)
    Two whole-stage cycles at slow_cold took 173 s of ngspice analysis before the
-   redesign. The time of every bench and corner of a ``signoff run`` is printed after
-   it by ``make test``. In the clean-clone run of commit fde0574 (84 minutes in all,
-   the benches side by side on 8 cores, with the model, the agreement and the logic
-   flow) stage1 with the extracted ``ra`` took 22 min at tt, 28 at slow, 26 at
-   slow_cold, 43 at fast and 25 at fast_hot, the agreement 28 to 34 min a corner,
-   ``ra_linearity`` 24 to 38 min a corner (its limit is 45), the model 8 to 9 min a
-   corner, the logic flow 27 min and the logic bench 11 s. The planted faults of the
-   stage took 11 minutes after the rows.
+   redesign. ``make test`` prints the wall and CPU minutes of every bench and corner of a
+   ``signoff run`` after it (``make times``). The clean-clone run of commit fde0574 took
+   84 minutes and about 600 core-minutes, with a separate agreement bench. The
+   clean-clone run of commit 0cc467a, with the stage simulated once a corner, took 32.2
+   minutes on 8 cores and 181.7 core-minutes in all (user plus system, from the shell of
+   ``.ci/run``). Its bench runs, in CPU minutes: ``stage1`` 14.9 (tt), 14.8 (slow), 16.1
+   (slow_cold), 15.4 (fast) and 14.4 (fast_hot), each with the transfer of ``ra``;
+   ``ra_linearity`` 4.7 to 5.4 a corner; the model 2.5 at tt and 4.9 to 5.2 elsewhere; the
+   logic flow 14.1 (9.1 minutes of wall time on two threads); ``ra_startup`` 0.1 to 1.7;
+   the 30 offset samples 0.3 to 0.4 each; the planted faults 21.8, nearly all the model
+   bench rerun under the sample-capacitor fault. The wall time of each bench was within
+   0.1 minutes of its CPU time, and every time-out is at least twice the bench's time.
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in
