@@ -4,10 +4,9 @@ Each sample's committed flash9 code, sequence bits and sampling instant (the phi
 whole-stage run, and the model, with its offsets, mismatch and noise off, gives the residue for the same
 code and the input at the same instant. The sampling network tracks the input with a lag, which the same
 run shows on the plates of Cs (the bottom plates, and the summing nodes that the reset switches hold), so
-the model takes the input that much before the instant. The
-figure is the RMS difference of the two residues, referred to the input, as a share of the 1.2 V full
-scale. Taking the codes from the run matters: one different flash9 decision would move a residue by
-delta."""
+the model takes the input that much before the instant. The figure is the RMS difference of the two
+residues, referred to the input, as a share of the 1.2 V full scale. Taking the codes from the run
+matters: one different flash9 decision would move a residue by delta."""
 
 import numpy as np
 
