@@ -183,8 +183,9 @@ def main():
     args = parser.parse_args()
 
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    # Two threads by default: sign-off runs the other benches beside the flow, one core each.
-    cores = int(os.environ.get("NUM_CORES") or 2)
+    # Four threads by default. Sign-off starts the flow late, as the stage's benches finish, so it sets the
+    # run's end; four threads took 6.2 minutes against 9.1 on two, with the same routed figures.
+    cores = int(os.environ.get("NUM_CORES") or 4)
     run_dir = args.run.resolve()
 
     try:
