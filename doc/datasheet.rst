@@ -199,7 +199,7 @@ Results
 
 Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
 sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked X have the
-extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit 0cc467a, with wire
+extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit d2682a4, with wire
 estimates on the phase lines, decoder outputs and comparator outputs that run across the
 arrays (0.2 fF/um, from the drawn ``ra``'s extracted tracks) and the stage-2 stand-in
 clocked by the stage's own phi2e and phi1. Rows marked S have the schematic of ``ra``
@@ -243,7 +243,7 @@ Residue amplifier at every corner. Schematic figures (S) come from the same CI r
 commit 9edd28a, except the noise, which that run left out because no row used
 ``ra_noise`` then (it comes from |sim| ``ra_noise`` on commit 799e622). Extracted
 figures (X) are of the mended layout and come from the clean-clone ``.ci/run`` of commit
-0cc467a, with the real flash17 on ``ra`` in the start-up bench and the wire estimates of
+d2682a4, with the real flash17 on ``ra`` in the start-up bench and the wire estimates of
 the comparators. The gain drift there is the model bench's alpha1 drift from the same
 run, because ``ra_linearity`` now runs the corner alone.
 
@@ -340,7 +340,7 @@ Model, calibration and agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's figures come from the ``model`` bench in the clean-clone ``.ci/run`` of commit
-0cc467a, with ``ra`` extracted and the other cells' capacitors from their
+d2682a4, with ``ra`` extracted and the other cells' capacitors from their
 schematics (`Model`_ says what it contains). SNDR is taken with the trim words of the
 corner's process from ``make trim`` (`Trim procedure`_) and again with the correction
 off. The noise figures are estimates from ``.noise`` and from the netlist's capacitors.
@@ -408,8 +408,8 @@ missed at fast_hot (see the design notes). A lag fitted to the residues themselv
 be 15 to 20% longer again, whose cause was not found, so the figures above carry that
 part.
 
-Correction logic (`Correction logic`_), from the clean-clone ``.ci/run`` of commit 0cc467a
-(the flow took 9.1 minutes on two threads, 14.1 core-minutes):
+Correction logic (`Correction logic`_), from the clean-clone ``.ci/run`` of commit d2682a4
+(the flow took 6.7 minutes on four threads, 13.8 core-minutes):
 
 ====================================  ===================  ===========
 figure                                value                row
@@ -636,15 +636,19 @@ R7 and C7, run time (``make timing`` and ``make test``)
    redesign. ``make test`` prints the wall and CPU minutes of every bench and corner of a
    ``signoff run`` after it (``make times``). The clean-clone run of commit fde0574 took
    84 minutes and about 600 core-minutes, with a separate agreement bench. The
-   clean-clone run of commit 0cc467a, with the stage simulated once a corner, took 32.2
-   minutes on 8 cores and 181.7 core-minutes in all (user plus system, from the shell of
-   ``.ci/run``). Its bench runs, in CPU minutes: ``stage1`` 14.9 (tt), 14.8 (slow), 16.1
-   (slow_cold), 15.4 (fast) and 14.4 (fast_hot), each with the transfer of ``ra``;
-   ``ra_linearity`` 4.7 to 5.4 a corner; the model 2.5 at tt and 4.9 to 5.2 elsewhere; the
-   logic flow 14.1 (9.1 minutes of wall time on two threads); ``ra_startup`` 0.1 to 1.7;
-   the 30 offset samples 0.3 to 0.4 each; the planted faults 21.8, nearly all the model
-   bench rerun under the sample-capacitor fault. The wall time of each bench was within
-   0.1 minutes of its CPU time, and every time-out is at least twice the bench's time.
+   clean-clone run of commit d2682a4, with the stage simulated once a corner, took 29.3
+   minutes on 8 cores and 175.5 core-minutes in all (user plus system, from the shell of
+   ``.ci/run``). Its bench runs, in CPU minutes: ``stage1`` 13.8 (tt), 13.8 (slow), 15.2
+   (slow_cold), 14.8 (fast) and 13.6 (fast_hot), each with the transfer of ``ra``;
+   ``ra_linearity`` 4.4 to 5.0 a corner; the model 2.5 at tt and 4.6 to 5.2 elsewhere; the
+   logic flow 13.8 (6.7 minutes of wall time on four threads); ``ra_startup`` 0.1 to 1.7;
+   the 30 offset samples 0.3 to 0.4 each; the planted faults 23.0, nearly all the model
+   bench rerun under the sample-capacitor fault. Sign-off starts the benches in the order
+   of the rows, so the logic flow starts after about 14 minutes and sets the end of the
+   rows; on two threads it took 9.1 minutes and the whole run 31.3 to 32.2 minutes
+   (commits 0cc467a and c78d8b2, the same figures). The wall time of each
+   single-threaded bench was within 0.1 minutes of its CPU time, and every time-out is
+   at least twice the bench's time.
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in

@@ -415,3 +415,11 @@ Routing of the correction logic
    hold slack of 389.22 and 0.273 ns at slow and 395.58 and 0.114 ns at fast (10963
    cells, 124617 um2).
 
+Sign-off run ended by the logic flow
+   Sign-off starts the benches in the order of the rows, so the logic flow started after
+   about 14 minutes, and on two threads its 9.1 minutes set the end of the rows: the
+   clean-clone runs of commits 0cc467a and c78d8b2 took 32.2 and 31.3 minutes. On four
+   threads the flow takes 6.2 minutes alone with the same routed figures and about the
+   same CPU time, and the clean-clone run of commit d2682a4 took 29.3 minutes and 175.5
+   core-minutes.
+

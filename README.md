@@ -14,12 +14,12 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Every figure in the tables comes from the clean-clone run of `.ci/run` on commit 0cc467a: `signoff run signoff/viepipe.toml` and `signoff run signoff/ra.toml`, both `SIGNOFF PASS` with all four planted faults caught. `ra` is simulated from its extracted netlist and the other cells from their schematics with estimated wire loads, including those of the nets that run across the arrays. The other records come from these runs:
+Every figure in the tables comes from the clean-clone run of `.ci/run` on commit d2682a4: `signoff run signoff/viepipe.toml` and `signoff run signoff/ra.toml`, both `SIGNOFF PASS` with all four planted faults caught. `ra` is simulated from its extracted netlist and the other cells from their schematics with estimated wire loads, including those of the nets that run across the arrays. The other records come from these runs:
 
 | run | commit | what it gave |
 |---|---|---|
-| clean-clone `.ci/run` | 0cc467a | every row at the five corners; 32.2 minutes on 8 cores and 181.7 core-minutes in all (user plus system), each bench's wall and CPU minutes from `make times` |
-| clean-clone `.ci/run` | c78d8b2 (documents only after 0cc467a) | the same figures, to the last digit; 31.3 minutes and 171.1 core-minutes |
+| clean-clone `.ci/run` | d2682a4 | every row at the five corners; 29.3 minutes on 8 cores and 175.5 core-minutes in all (user plus system), each bench's wall and CPU minutes from `make times` |
+| clean-clone `.ci/run` | 0cc467a, c78d8b2 | the same figures to the last digit, in 32.2 and 31.3 minutes with the logic flow on two threads |
 | `make reference` (`stage1_reference` at tt) | 8e699c8, 32180f1 (the same stage deck and cells) | the references' largest source resistance and their decoupling (datasheet, Ports) |
 | `make trim` | 75bbb8e | the trim words in `doc/trim_words.csv` |
 | `make stage1` from a fresh clone, empty home folder | 32180f1 | the main job at tt: 0.5741 LSB6, 0.2396 mW, agreement 0.0329 % |
@@ -59,7 +59,7 @@ Design targets of the plan, printed beside the rows (same run):
 
 The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. The plan's targets for noise, gain drift and common-mode error are missed and stand in `signoff/pending`, as does the 60 dB SNDR stretch (58.9 to 59.9 dB in the model). At fast_hot both the amplifier noise and the gain drift after the 27 C trim hold the stretch back. Findings C1, C2, C3, C5 and C10 of the design review belong to the next revision of the residue amplifier and stand in `signoff/pending` too.
 
-The whole stage is simulated once a corner. The `stage1` bench runs the stage, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement). The clean-clone runs took 32.2 and 31.3 minutes, against an aim of 30, because its longest benches (`stage1`, about 15 minutes of one core a corner) and the rerun of the model under the sample-capacitor fault (about 7 minutes) follow one another; it stands in `signoff/pending`.
+The whole stage is simulated once a corner. The `stage1` bench runs the stage, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement). The longest bench is `stage1`, about 14 minutes of one core a corner; the last to finish are the logic flow (on four threads) and the rerun of the model under the sample-capacitor fault.
 
 Recorded once outside CI on earlier commits (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block met its rows (`make crossings` on commit c62dbc4). With the kit's mismatch models at tt (`make mismatch` on commit c62dbc4, fixed seeds), the departure from the fit stayed at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converted with at most 0.766 LSB6 in 3 samples of `stage1`. Both predate the wire estimates of the arrays and the clocked stage-2 load, and were not run again.
 
