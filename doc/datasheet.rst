@@ -646,7 +646,10 @@ R7 and C7, run time (``make timing`` and ``make test``)
    bench rerun under the sample-capacitor fault. Sign-off starts the benches in the order
    of the rows, so the logic flow starts after about 14 minutes and sets the end of the
    rows; on two threads it took 9.1 minutes and the whole run 31.3 to 32.2 minutes
-   (commits 0cc467a and c78d8b2, the same figures). The wall time of each
+   (commits 0cc467a and c78d8b2, the same figures). A later clean-clone run of the same
+   code (commit fe02045, documents only) took 33.6 minutes and 200.2 core-minutes, with
+   every bench about 13% slower in CPU time for the same work, so the host's speed moves
+   the run by a few minutes around the 30-minute aim. The wall time of each
    single-threaded bench was within 0.1 minutes of its CPU time, and every time-out is
    at least twice the bench's time.
 

@@ -20,6 +20,7 @@ Every figure in the tables comes from the clean-clone run of `.ci/run` on commit
 |---|---|---|
 | clean-clone `.ci/run` | d2682a4 | every row at the five corners; 29.3 minutes on 8 cores and 175.5 core-minutes in all (user plus system), each bench's wall and CPU minutes from `make times` |
 | clean-clone `.ci/run` | 0cc467a, c78d8b2 | the same figures to the last digit, in 32.2 and 31.3 minutes with the logic flow on two threads |
+| clean-clone `.ci/run` | fe02045 (documents only after d2682a4) | the same figures to the last digit, in 33.6 minutes and 200.2 core-minutes: every bench took about 13% more CPU for the same work, so the 30-minute aim is not held on every run (`signoff/pending`) |
 | `make reference` (`stage1_reference` at tt) | 8e699c8, 32180f1 (the same stage deck and cells) | the references' largest source resistance and their decoupling (datasheet, Ports) |
 | `make trim` | 75bbb8e | the trim words in `doc/trim_words.csv` |
 | `make stage1` from a fresh clone, empty home folder | 32180f1 | the main job at tt: 0.5741 LSB6, 0.2396 mW, agreement 0.0329 % |
