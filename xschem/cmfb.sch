@@ -23,36 +23,46 @@ C {devices/ipin.sym} -300 420 0 0 {name=p15 lab=phi2}
 C {devices/ipin.sym} -300 450 0 0 {name=p16 lab=phi2b}
 C {devices/ipin.sym} -300 480 0 0 {name=p17 lab=phi1e}
 C {devices/ipin.sym} -300 510 0 0 {name=p18 lab=phi1eb}
-T {control stage} 0 -10 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MC ng=6 m=1 w=24u l=2u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 130 0 0 {name=l_XMC_d lab=cmn}
-C {devices/lab_pin.sym} 60 100 0 1 {name=l_XMC_g lab=cmc}
-C {devices/lab_pin.sym} 100 70 0 0 {name=l_XMC_s lab=vdd}
-C {devices/lab_pin.sym} 100 100 0 0 {name=l_XMC_b lab=vdd}
-T {the W/L of three bias units, long for a low output conductance that the replica XMBP can follow} 40 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MD ng=3 m=1 w=6u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 0 {name=l_XMD_d lab=cmn}
-C {devices/lab_pin.sym} 380 100 0 1 {name=l_XMD_g lab=cmn}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l_XMD_s lab=vss}
-C {devices/lab_pin.sym} 420 100 0 0 {name=l_XMD_b lab=vss}
-T {three load units: the mirror gain of 2 keeps the loop gain while the pole at cmn moves up} 360 145 0 0 0.18 0.18 {}
-T {balance-point replica} 800 -10 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MBN ng=1 m=1 w=1.9u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l_XMBN_d lab=vr}
-C {devices/lab_pin.sym} 860 100 0 1 {name=l_XMBN_g lab=cmn}
-C {devices/lab_pin.sym} 900 130 0 0 {name=l_XMBN_s lab=vss}
-C {devices/lab_pin.sym} 900 100 0 0 {name=l_XMBN_b lab=vss}
-T {a third of XMD, slightly narrowed to centre the output common mode over the corners} 840 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MBP ng=2 m=1 w=8u l=2u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l_XMBP_d lab=vr}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_XMBP_g lab=vr}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l_XMBP_s lab=vdd}
-C {devices/lab_pin.sym} 1220 100 0 0 {name=l_XMBP_b lab=vdd}
-T {two fingers of XMC: vr is the cmc at which XMC gives the current the OTA needs} 1160 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 100 0 0 {name=Cvr m=1 w=10u l=10u model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 1520 70 0 0 {name=l_XCvr_c0 lab=vr}
-C {devices/lab_pin.sym} 1520 130 0 0 {name=l_XCvr_c1 lab=vss}
-T {150 fF: keeps the end-of-phi2 kickback off vr} 1480 145 0 0 0.18 0.18 {}
+T {control stage: a PMOS pair compares the sensed level with vr, so a supply move leaves the balance} 0 -10 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MT ng=12 m=1 w=48u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 130 0 0 {name=l_XMT_d lab=ct}
+C {devices/lab_pin.sym} 60 100 0 1 {name=l_XMT_g lab=vbp}
+C {devices/lab_pin.sym} 100 70 0 0 {name=l_XMT_s lab=vdd}
+C {devices/lab_pin.sym} 100 100 0 0 {name=l_XMT_b lab=vdd}
+T {6 bias units, twice what XMD needs at balance} 40 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MC ng=2 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l_XMC_d lab=cmn}
+C {devices/lab_pin.sym} 380 100 0 1 {name=l_XMC_g lab=cmc}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l_XMC_s lab=ct}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l_XMC_b lab=ct}
+T {sense side, weak inversion} 360 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=MR ng=2 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 130 0 0 {name=l_XMR_d lab=vss}
+C {devices/lab_pin.sym} 700 100 0 1 {name=l_XMR_g lab=vr}
+C {devices/lab_pin.sym} 740 70 0 0 {name=l_XMR_s lab=ct}
+C {devices/lab_pin.sym} 740 100 0 0 {name=l_XMR_b lab=ct}
+T {as XMC, on the refresh level} 680 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=MD ng=6 m=1 w=12u l=1u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 70 0 0 {name=l_XMD_d lab=cmn}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l_XMD_g lab=cmn}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l_XMD_s lab=vss}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=l_XMD_b lab=vss}
+T {a quarter of the controlled load} 1000 145 0 0 0.18 0.18 {}
+T {refresh level, from ground} 0 210 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 320 0 0 {name=MBP ng=1 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l_XMBP_d lab=vr}
+C {devices/lab_pin.sym} 60 320 0 1 {name=l_XMBP_g lab=vbp}
+C {devices/lab_pin.sym} 100 290 0 0 {name=l_XMBP_s lab=vdd}
+C {devices/lab_pin.sym} 100 320 0 0 {name=l_XMBP_b lab=vdd}
+T {one bias unit} 40 365 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=Rvr w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l_XRvr_p lab=vr}
+C {devices/lab_pin.sym} 400 350 0 0 {name=l_XRvr_m lab=vss}
+T {vr near 0.15 V: its rise with temperature offsets the fall of the pair's Vgs, so ct keeps XMT in saturation} 360 365 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 320 0 0 {name=Cvr m=1 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1040 290 0 0 {name=l_XCvr_c0 lab=vr}
+C {devices/lab_pin.sym} 1040 350 0 0 {name=l_XCvr_c1 lab=vss}
+T {150 fF to ground: keeps the end-of-phi2 kickback off vr} 1000 365 0 0 0.18 0.18 {}
 T {refresh in phi2} 0 430 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 540 0 0 {name=M1 ng=1 m=1 w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 510 0 0 {name=l_XM1_d lab=rp1}
