@@ -2,12 +2,12 @@ stage1: whole stage on transistors, 12 normal cycles of a -1 dBFS near-Nyquist s
 .include lib/stage1_cells.inc
 
 * 5 cycles of the input in 12 samples; 0.5348 V is -1 dBFS of 0.6 V peak
-.param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n warmup=2 normal=12
+.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n dstep=0 tdown=1 tup=2 tedge=1n warmup=4 normal=12
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
 .param rref=10 cref=100n
 .include lib/stage1_sources.inc
 
-* two warm-up cycles, then the normal samples and 4 calibration cycles with S = -3, -1, +1, +3
+* four warm-up cycles after the power-up, then the normal samples and 4 calibration cycles with S = -3, -1, +1, +3
 vcal cal_src 0 pwl(0 0 {tfirst+(warmup+normal)*tclk+tedge} 0 {tfirst+(warmup+normal)*tclk+tedge+0.2n} {vdd})
 vt1 t1_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+normal+2)*tclk+tedge+0.2n} {vdd})
 vt2 t2_src 0 pwl(0 0 {tfirst+(warmup+normal+1)*tclk+tedge} 0 {tfirst+(warmup+normal+1)*tclk+tedge+0.2n} {vdd}
@@ -25,7 +25,7 @@ vt3 t3_src 0 pwl(0 0 {tfirst+(warmup+normal+2)*tclk+tedge} 0 {tfirst+(warmup+nor
 
 * KLU factorises this matrix in about half the time of the default solver at fast
 .option klu
-.tran 5n {tstop}
+.tran 5n {tstop} uic
 
 .control
 run

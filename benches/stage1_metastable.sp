@@ -2,7 +2,7 @@ stage1_metastable: DC input on a flash9 threshold, so that its comparator may st
 .include lib/stage1_cells.inc
 
 * vdc = 75 mV is the threshold of b5; one warm-up cycle, then four samples
-.param tclk=500n tstart=2u tfirst={tstart+20n} tedge=1n
+.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n dstep=0 tdown=1 tup=2 tedge=1n
 .param fin={5/(12*tclk)} ampl=0 phase=0 vdc=75m
 .param rref=10 cref=100n
 .include lib/stage1_sources.inc
@@ -15,7 +15,7 @@ vt3 t3_src 0 0
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 + v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
-.tran 5n {tfirst+5.24*tclk}
+.tran 5n {tfirst+5.24*tclk} uic
 
 .control
 run

@@ -27,7 +27,7 @@ def ideal_residue(vin, flash, pattern):
     return GAIN * (vin - dac(flash, pattern))
 
 
-def run_table(normal=12, calibration=4, warmup=2, phi1e_shift=0.0, lower_code_at=None, lag=0.0, plate_lag=None, top_share=0.0):
+def run_table(normal=12, calibration=4, warmup=agreement.WARMUP, phi1e_shift=0.0, lower_code_at=None, lag=0.0, plate_lag=None, top_share=0.0):
     """An ideal stage's run in the columns of the stage1 deck, with its residue held until phi2e falls.
 
     lower_code_at moves the input of that normal sample to 0.5 mV above the +75 mV threshold and lets the
@@ -114,7 +114,7 @@ def test_sampling_instant_one_nanosecond_late_gives_the_slope():
 
 
 def test_sample_above_a_threshold_keeps_the_run_own_code():
-    found, transistor, model, figure = agreement.compare(run_table(lower_code_at=4), VDD, ideal_residue, GAIN)
+    found, transistor, model, figure = agreement.compare(run_table(lower_code_at=agreement.WARMUP + 2), VDD, ideal_residue, GAIN)
     assert [sample.flash9 for sample in found][2] == 4
     assert figure == pytest.approx(0.0, abs=1e-6)
 

@@ -14,7 +14,7 @@ from viepipe import conversion
 from viepipe.conversion import MeasurementError
 
 FULL_SCALE = 1.2
-WARMUP = 2
+WARMUP = 4
 NORMAL = 12
 CALIBRATION = 4
 LAG_READ_AHEAD = 0.5e-9
