@@ -1,6 +1,8 @@
 import threading
 import tomllib
 
+from scipy import constants
+
 import numpy as np
 import pytest
 
@@ -31,7 +33,7 @@ class ReferenceLogic:
 
 def stage_capacitances(parasitic=0.35e-12):
     return model.Capacitances(sampling=3e-12, sampling_area=2000.0, unit=3e-12 / 32, unit_area=62.5,
-                              feedback=0.75e-12, parasitic=parasitic)
+                              feedback=0.75e-12, parasitic=parasitic, stage2=0.75e-12)
 
 
 def ideal_stage(coefficients=(0, 4, 0, 0, 0, 0), **options):
@@ -84,6 +86,34 @@ def test_calibration_with_noise_stays_near_the_exact_words():
 
 # SNDR
 
+def test_seeds_draw_their_own_stage_and_repeat():
+    parameters = ideal_stage((0, 3.97, 0, -40.0, 0, 0)).parameters
+    parameters.amplifier_noise = 300e-6
+    words_pair = model.calibrate(model.Stage(parameters, seed=1), ReferenceLogic())
+    first = model.sndr_over_seeds(parameters, ReferenceLogic(), *words_pair, [101, 103, 105])
+    again = model.sndr_over_seeds(parameters, ReferenceLogic(), *words_pair, [101, 103, 105])
+    assert first.shape == (3,) and np.array_equal(first, again)
+    assert len(set(first)) == 3
+    assert first[0] == model.sndr(model.Stage(parameters, seed=101), ReferenceLogic(), *words_pair)
+
+
+def test_seed_spread_centres_on_the_noise_floor():
+    parameters = ideal_stage().parameters
+    parameters.amplifier_noise = 1e-3
+    spread = model.sndr_over_seeds(parameters, ReferenceLogic(), *model.untrimmed_words(), range(101, 109, 2))
+    signal = model.SNDR_AMPLITUDE**2 / 2
+    expected = 10 * np.log10(signal / (parameters.input_noise()**2 + words.LSB10**2 / 12))
+    assert spread.mean() == pytest.approx(expected, abs=0.2)
+    assert 0 < spread.std() < 0.2
+
+
+def test_spread_seeds_keep_their_draws_apart():
+    seeds = list(model_bench.SPREAD_SEEDS)
+    assert len(seeds) == 20 and model_bench.MODEL_SEED not in seeds
+    drawn = seeds + [seed + 1 for seed in seeds] + [model_bench.MODEL_SEED, model_bench.MODEL_SEED + 1]
+    assert len(set(drawn)) == len(drawn)
+
+
 def test_ideal_stage_gives_ten_bit_quantisation():
     stage = ideal_stage()
     expected = 6.02 * 10 + 1.76 + 20 * np.log10(model.SNDR_AMPLITUDE / model.FULL_SCALE)
@@ -108,6 +138,38 @@ def test_ktc_against_hand_value():
     # 2 k (378.15 K) (1/3p + 7.1p/9e-24) = 1.1718e-8 V^2
     assert model.ktc_variance(stage_capacitances(), 105.0) == pytest.approx(1.1718e-8, rel=1e-3)
     assert model.ktc_variance(stage_capacitances(), 27.0) < model.ktc_variance(stage_capacitances(), 105.0)
+
+
+def test_stage2_ktc_against_hand_value():
+    # k (378.15 K) / 0.75 pF = (83.4 uV)^2 on each capacitor, single-ended; the difference of the two
+    # independent samples is 118.0 uV, and 29.5 uV at the input through a residue gain of 4.
+    kelvin = 378.15
+    single = np.sqrt(constants.k * kelvin / 0.75e-12)
+    assert single == pytest.approx(83.4e-6, rel=1e-3)
+    variance = model.stage2_ktc_variance(stage_capacitances(), 105.0, 4.0)
+    assert np.sqrt(variance) == pytest.approx(29.5e-6, rel=2e-3)
+    assert variance == pytest.approx(2 * single**2 / 16, rel=1e-9)
+
+
+def test_stage2_ktc_follows_gain_and_capacitor():
+    caps = stage_capacitances()
+    at_four = model.stage2_ktc_variance(caps, 105.0, 4.0)
+    assert model.stage2_ktc_variance(caps, 105.0, 2.0) == pytest.approx(4 * at_four, rel=1e-12)
+    caps.stage2 = 1.5e-12
+    assert model.stage2_ktc_variance(caps, 105.0, 4.0) == pytest.approx(at_four / 2, rel=1e-12)
+    for gain in (0.0, -4.0, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.stage2_ktc_variance(caps, 105.0, gain)
+
+
+def test_input_noise_adds_stage2_and_amplifier():
+    parameters = model.Parameters(stage_capacitances(), model.Transfer(np.array([0, 4.0, 0, 0, 0, 0])), 90e-6, 105.0)
+    assert parameters.stage2_noise() == pytest.approx(29.5e-6, rel=2e-3)
+    expected = model.ktc_variance(parameters.capacitances, 105.0) + parameters.stage2_noise()**2 + (90e-6)**2
+    assert parameters.input_noise() == pytest.approx(np.sqrt(expected), rel=1e-12)
+    assert model.Stage(parameters).noise == parameters.input_noise()
+    parameters.transfer = model.Transfer(np.array([0, 2.0, 0, 0, 0, 0]))
+    assert parameters.stage2_noise() == pytest.approx(59.0e-6, rel=2e-3)
 
 
 # netlist
@@ -137,13 +199,40 @@ CW2 top vss 2f m=1
 """
 
 
+STAGE2 = """* stage-2 stand-in
+.subckt stage2_load vdd vss vcm inp inn phi1 phi1b phi2 phi2b
+xmsnp inp phi2 sp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xcsp sp vss cap_cmim w=22.3u l=22.3u m=1
+xcsn sn vss cap_cmim w=22.3u l=22.3u m=1
+xmrnp sp phi1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+STAGE2_FARADS = 1.5e-15 * 22.3**2 + 40e-18 * 4 * 22.3
+
+
 def test_netlist_capacitances():
-    caps = model.read_capacitances(NETLIST)
+    caps = model.read_capacitances(NETLIST, STAGE2)
     assert caps.sampling == pytest.approx(1.5e-15 * 44.7**2)
     assert caps.sampling_area == pytest.approx(44.7**2)
     assert caps.unit == pytest.approx(1.5e-15 * 7.85**2)
     assert caps.feedback == pytest.approx(1.5e-15 * 22.3**2)
     assert caps.parasitic == pytest.approx(20e-15 + 32 * 2e-15 + 0.12994e-15 + 300e-15)
+    assert caps.stage2 == pytest.approx(STAGE2_FARADS)
+
+
+def test_stage2_capacitor_of_the_bench_load():
+    assert model.read_stage2(model_bench.STAGE2_LOAD.read_text()) == pytest.approx(0.7495e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    ("xcsn sn vss cap_cmim w=22.3u l=22.3u m=1\n", ""),
+    ("xcsn sn vss cap_cmim w=22.3u l=22.3u", "xcsn sn vss cap_cmim w=22.3u l=44.6u"),
+    ("xcsp sp vss cap_cmim w=22.3u l=22.3u", "xcsp sp vss cap_cmim w=22.3u"),
+    (".subckt stage2_load", ".subckt stage2_stub"),
+])
+def test_garbled_stage2_load_fails(change):
+    with pytest.raises(model.ModelError):
+        model.read_stage2(STAGE2.replace(*change))
 
 
 @pytest.mark.parametrize("cell", ["dac_unit", "ra", "sample_caps"])
@@ -151,12 +240,12 @@ def test_netlist_without_a_cell_fails(cell):
     start = NETLIST.index(f".subckt {cell} ")
     end = NETLIST.index(f".ends {cell}") + len(f".ends {cell}")
     with pytest.raises(model.ModelError):
-        model.read_capacitances(NETLIST[:start] + NETLIST[end:])
+        model.read_capacitances(NETLIST[:start] + NETLIST[end:], STAGE2)
 
 
 def test_cap_without_size_fails():
     with pytest.raises(model.ModelError):
-        model.read_capacitances(NETLIST.replace("w=44.7u l=44.7u", "w=44.7u"))
+        model.read_capacitances(NETLIST.replace("w=44.7u l=44.7u", "w=44.7u"), STAGE2)
 
 
 def test_spice_numbers():
@@ -211,13 +300,18 @@ def test_back_end_resolves_and_clips():
 
 # bench inputs
 
-def test_noise_printout_is_read_and_checked():
-    assert model_bench.read_noise({"rppd_noise_ratio": 1.0, "noise_uv": 135.4}, "run") == pytest.approx(135.4e-6)
-    for taken in ({"rppd_noise_ratio": 1.0}, {"noise_uv": 135.4}, {"rppd_noise_ratio": 0.5, "noise_uv": 135.4},
-                  {"rppd_noise_ratio": 1.0, "noise_uv": float("nan")}, {"rppd_noise_ratio": 1.0, "noise_uv": 0.0}):
-        with pytest.raises(model_bench.BenchError):
-            model_bench.read_noise(taken, "run")
+NOISE_PRINTOUT = {"rppd_noise_ratio": 1.0, "noise_gain": 3.991, "noise_fmin_hz": 488.2812, "noise_uv": 137.0}
 
+
+def test_noise_printout_is_read_and_checked():
+    assert model_bench.read_noise(NOISE_PRINTOUT, "run") == pytest.approx(137.0e-6)
+    for name in NOISE_PRINTOUT:
+        with pytest.raises(model_bench.BenchError):
+            model_bench.read_noise({key: value for key, value in NOISE_PRINTOUT.items() if key != name}, "run")
+    for name, value in (("rppd_noise_ratio", 0.5), ("noise_gain", 2.0), ("noise_gain", 8.0), ("noise_fmin_hz", 1000.0),
+                        ("noise_fmin_hz", 244.14), ("noise_uv", float("nan")), ("noise_uv", 0.0), ("noise_uv", -137.0)):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.read_noise(NOISE_PRINTOUT | {name: value}, "run")
 
 
 def fake_corner(celsius, vdd):

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from viepipe import spice
+from viepipe import model, spice
 
 HEADER = """.lib /kit/cornerMOSlv.lib mos_ss
 .option seed=1 method=gear reltol=1e-4
@@ -47,3 +47,28 @@ def test_failed_run_raises(tmp_path):
         spice.run("* broken\nr1 a 0 {undefined_value}\n.op\n.end\n", tmp_path, "broken", minutes=1)
     deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
     assert spice.values(spice.run(deck, tmp_path, "divider", minutes=1))["half"] == pytest.approx(0.5)
+
+
+# ra_noise deck
+
+NOISE_DECK = spice.ROOT / "benches/ra_noise.sp"
+
+
+def deck_lines(path):
+    return [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_noise_deck_starts_at_the_first_bin_of_the_record():
+    limits = [line for line in deck_lines(NOISE_DECK) if line[:2] == [".param", "noise_fmin"]]
+    assert len(limits) == 1 and limits[0][2] == "="
+    assert float(limits[0][3]) == model.SAMPLE_RATE / model.RECORD
+    analyses = [line for line in deck_lines(NOISE_DECK) if line[0].lower() == ".noise"]
+    assert len(analyses) == 1 and analyses[0][5:7] == ["{noise_fmin}", "1g"]
+    assert [".option", "sparse"] in deck_lines(NOISE_DECK)
+
+
+def test_noise_deck_has_no_capacitor_on_a_source():
+    sources = {"vcm", "vrefp", "vrefn", "feedp", "feedn", "0"}
+    plates = [line for line in deck_lines(NOISE_DECK) if line[0].lower().startswith("x") and "cap_cmim" in line]
+    assert len(plates) == 6
+    assert all(not sources & {line[1].lower(), line[2].lower()} for line in plates)

@@ -45,11 +45,13 @@ FIT_SPAN = 0.75 * DELTA
 EDGE_UNITS = 2
 
 SNDR_AMPLITUDE = 0.5348
+SAMPLE_RATE = 2e6
 RECORD = 4096
 SIGNAL_CYCLES = 2039
 
 CELLS = {"sampling": ("sample_caps", "topp"), "unit": ("dac_unit", "top"), "feedback": ("ra", "sump")}
 FEEDBACK_OUTPUT = "resp"
+STAGE2_LOAD = ("stage2_load", ("sp", "sn"))
 
 
 class ModelError(Exception):
@@ -135,6 +137,7 @@ class Capacitances:
     unit_area: float
     feedback: float
     parasitic: float
+    stage2: float
     wiring: dict = field(default_factory=dict)
 
     @property
@@ -146,8 +149,24 @@ class Capacitances:
         return self.sampling + self.dac + self.feedback + self.parasitic
 
 
-def read_capacitances(text):
-    """Cs, the DAC unit, Cf and the summing-node parasitics of one side from the netlist of the cells."""
+def read_stage2(text):
+    """Stage 2's sampling capacitor, one side, from the netlist of its stand-in."""
+    cell, nodes = STAGE2_LOAD
+    drawn = [cap for cap in capacitors(text, cell) if cap.drawn]
+    sides = []
+    for node in nodes:
+        plates = [cap for cap in drawn if node in [n.lower() for n in cap.nodes]]
+        if len(plates) != 1:
+            raise ModelError(f"{cell}: expected one cap_cmim on {node}, found {len(plates)}")
+        sides.append(plates[0].farads)
+    if abs(sides[0] - sides[1]) > 1e-3 * sides[0]:
+        raise ModelError(f"{cell}: the sampling capacitors differ ({sides[0]:.4g} F and {sides[1]:.4g} F)")
+    return sides[0]
+
+
+def read_capacitances(text, load_text):
+    """Cs, the DAC unit, Cf and the summing-node parasitics of one side from the netlist of the cells, and
+    stage 2's sampling capacitor from the netlist of the stage-2 stand-in."""
     drawn, wiring = {}, {}
     for role, (cell, node) in CELLS.items():
         found = capacitors(text, cell)
@@ -163,7 +182,8 @@ def read_capacitances(text):
     wiring["summing-node estimate"] = SUMMING_WIRING
     return Capacitances(sampling=drawn["sampling"].farads, sampling_area=drawn["sampling"].area_um2,
                         unit=drawn["unit"].farads, unit_area=drawn["unit"].area_um2,
-                        feedback=drawn["feedback"].farads, parasitic=sum(wiring.values()), wiring=wiring)
+                        feedback=drawn["feedback"].farads, parasitic=sum(wiring.values()),
+                        stage2=read_stage2(load_text), wiring=wiring)
 
 
 # sampling noise
@@ -172,6 +192,15 @@ def ktc_variance(caps, celsius):
     """Differential input-referred variance of the bottom-plate sample and the summing-node reset."""
     kelvin = celsius + ZERO_CELSIUS
     return 2 * BOLTZMANN * kelvin * (1 / caps.sampling + caps.summing / caps.sampling**2)
+
+
+def stage2_ktc_variance(caps, celsius, gain):
+    """Differential variance of stage 2's own sample, kT/C on each of its two capacitors, referred to the
+    stage input through the residue gain."""
+    if not gain > 0:
+        raise ModelError(f"a residue gain of {gain} can't refer stage 2's noise to the input")
+    kelvin = celsius + ZERO_CELSIUS
+    return 2 * BOLTZMANN * kelvin / caps.stage2 / gain**2
 
 
 # flash and DAC
@@ -278,8 +307,13 @@ class Parameters:
     amplifier_noise: float
     celsius: float
 
+    def stage2_noise(self):
+        gain = self.transfer.coefficients[1]
+        return float(np.sqrt(stage2_ktc_variance(self.capacitances, self.celsius, gain)))
+
     def input_noise(self):
-        return float(np.sqrt(ktc_variance(self.capacitances, self.celsius) + self.amplifier_noise**2))
+        variance = ktc_variance(self.capacitances, self.celsius) + self.stage2_noise()**2 + self.amplifier_noise**2
+        return float(np.sqrt(variance))
 
 
 class Stage:
@@ -375,6 +409,11 @@ def sndr_db(codes, cycles=SIGNAL_CYCLES):
 def sndr(stage, logic, alpha1, alpha3):
     flash, residues = stage.convert(sine())
     return sndr_db(logic.convert(flash, residues, alpha1, alpha3))
+
+
+def sndr_over_seeds(parameters, logic, alpha1, alpha3, seeds):
+    """SNDR of one stage a seed, each with its own mismatch, offsets and noise, and the same trim words."""
+    return np.array([sndr(Stage(parameters, seed=seed), logic, alpha1, alpha3) for seed in seeds])
 
 
 def untrimmed_words():

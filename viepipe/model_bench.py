@@ -5,6 +5,7 @@ import fcntl
 import math
 import os
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,11 +15,14 @@ from viepipe import linearity, model, spice, words
 
 TRANSFER_BENCH = spice.ROOT / "benches/model_transfer.sp"
 NOISE_BENCH = spice.ROOT / "benches/ra_noise.sp"
+STAGE2_LOAD = spice.ROOT / "benches/lib/stage2_load.sp"
 TRIM_TABLE = spice.ROOT / "doc/trim_words.csv"
 TRANSFER_FILE = "model_transfer.txt"
 
 MODEL_SEED = 1
 CALIBRATION_SEED = 7
+# Odd seeds only, because a stage draws its noise from its seed plus one.
+SPREAD_SEEDS = range(101, 141, 2)
 SPICE_MINUTES = 15
 
 # An rppd whose value moves by less than this over more than 10 K has not taken the temperature.
@@ -107,8 +111,14 @@ def run_noise(corner):
 def read_noise(taken, where):
     """Input-referred amplifier noise (V) from the ra_noise deck's printout."""
     ratio, noise = taken.get("rppd_noise_ratio"), taken.get("noise_uv")
+    gain, lowest = taken.get("noise_gain"), taken.get("noise_fmin_hz")
     if ratio is None or not 0.9 < ratio < 1.1:
         raise BenchError(f"{where}: rppd made no thermal noise in .noise")
+    if gain is None or not 3 < gain < 5:
+        raise BenchError(f"{where}: the noise run measured no closed-loop gain near 4")
+    first_bin = model.SAMPLE_RATE / model.RECORD
+    if lowest is None or not abs(lowest / first_bin - 1) < 1e-4:
+        raise BenchError(f"{where}: the noise run starts at {lowest} Hz, not at the record's first bin ({first_bin:g} Hz)")
     if noise is None or not math.isfinite(noise) or not noise > 0:
         raise BenchError(f"{where}: the noise run printed no noise_uv")
     return noise * 1e-6
@@ -126,6 +136,10 @@ def characterise(corner, with_trim=True):
     amplifier_noise = run_noise(corner)
     check_temperatures(corner_run, trim_run)
     return corner_run, trim_run, amplifier_noise
+
+
+def netlist_capacitances(corner):
+    return model.read_capacitances(corner.netlist.read_text(), STAGE2_LOAD.read_text())
 
 
 # trim table
@@ -170,7 +184,7 @@ def main():
     try:
         corner = corner_from_environment()
         table = process_words(corner.process)
-        caps = model.read_capacitances(corner.netlist.read_text())
+        caps = netlist_capacitances(corner)
         corner_run, trim_run, amplifier_noise = characterise(corner)
         logic = logic_module()
     except (BenchError, spice.SpiceError, model.ModelError, OSError) as error:
@@ -197,10 +211,21 @@ def main():
     trimmed = model.sndr(stage, logic, table[0], table[1])
     untrimmed = model.sndr(model.Stage(parameters, seed=MODEL_SEED), logic, *model.untrimmed_words())
 
+    # the same words on other draws of mismatch, offsets and noise
+    started = time.perf_counter(), time.process_time(), os.times()
+    spread = model.sndr_over_seeds(parameters, logic, table[0], table[1], SPREAD_SEEDS)
+    ended = time.perf_counter(), time.process_time(), os.times()
+    spread_cpu = ended[1] - started[1] + sum(ended[2][2:4]) - sum(started[2][2:4])
+
     ktc = math.sqrt(model.ktc_variance(caps, corner.celsius))
     lines = [
         f"sndr_db = {trimmed:.3f}",
         f"sndr_untrimmed_db = {untrimmed:.3f}",
+        f"sndr_seeds_mean_db = {spread.mean():.3f}",
+        f"sndr_seeds_worst_db = {spread.min():.3f}",
+        f"sndr_seeds_std_db = {spread.std(ddof=1):.3f}",
+        f"# SNDR over seeds {SPREAD_SEEDS.start}, {SPREAD_SEEDS.start + SPREAD_SEEDS.step} ... {SPREAD_SEEDS[-1]} "
+        f"({len(spread)} draws, table words): {ended[0] - started[0]:.1f} s, {spread_cpu:.1f} s of CPU with the logic runs",
         f"cal_edge_err_lsb = {edge_error:.4f}",
         f"cal_bias_lsb = {model.fifth_order_bias_lsb(trim_transfer):.4f}",
         f"alpha1_drift_pct = {100 * (gain / trim_gain - 1):.4f}",
@@ -210,6 +235,9 @@ def main():
         "# noise: the amplifier figure is an estimate from .noise of ra frozen in phi2; kT/C from the netlist's capacitors",
         f"amplifier_noise_uv = {amplifier_noise * 1e6:.2f}",
         f"ktc_noise_uv = {ktc * 1e6:.2f}",
+        f"stage2_ktc_uv = {parameters.stage2_noise() * 1e6:.2f}",
+        f"# stage 2: kT/C on {caps.stage2 * 1e12:.4f} pF a side ({STAGE2_LOAD.relative_to(spice.ROOT)}), differential, "
+        f"divided by the residue gain {transfer.coefficients[1]:.4f}",
         f"input_noise_uv = {parameters.input_noise() * 1e6:.2f}",
         f"# trim words from the table: alpha1 {table[0]}, alpha3 {table[1]} ({table[2]})",
         f"# trim words of this calibration (2^18 samples in Verilator at 27 C, 1.2 V, seed {CALIBRATION_SEED}): "

@@ -37,7 +37,7 @@ def main():
         power, table = run_stage(corner)
         found = conversion.samples(table, corner.vdd, agreement.WARMUP, agreement.NORMAL + agreement.CALIBRATION)
         results = conversion.figures(found, agreement.CALIBRATION)
-        caps = model.read_capacitances(corner.netlist.read_text())
+        caps = model_bench.netlist_capacitances(corner)
         lag = agreement.sampling_lag(table, found, caps.summing / caps.sampling)
 
         # ra's transfer at the same corner, after the stage so that the bench holds one core

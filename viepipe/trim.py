@@ -18,7 +18,7 @@ def trim():
     if not corner.at_trim:
         raise model_bench.BenchError(f"corner {corner.name} is at {corner.celsius:g} C and {corner.vdd:g} V; trim runs at "
                                      f"{spice.TRIM_CELSIUS:g} C and {spice.TRIM_VDD:g} V")
-    caps = model.read_capacitances(corner.netlist.read_text())
+    caps = model_bench.netlist_capacitances(corner)
     run, _, amplifier_noise = model_bench.characterise(corner, with_trim=False)
     logic = model_bench.logic_module()
 
@@ -36,7 +36,8 @@ def trim():
     print(f"edge_err_lsb = {words.edge_error_lsb(alpha1, alpha3, gain, cubic):.4f}")
     print(f"# fitted over +-0.75 delta: gain {gain:.4f}, cubic {cubic:.4f} residue steps per DAC unit (cubed)")
     print(f"# calibration noise {stage.calibration_noise():.2f} residue steps rms (amplifier {amplifier_noise * 1e6:.1f} uV "
-          f"from .noise, an estimate, and kT/C {math.sqrt(model.ktc_variance(caps, corner.celsius)) * 1e6:.1f} uV)")
+          f"from .noise, an estimate, kT/C {math.sqrt(model.ktc_variance(caps, corner.celsius)) * 1e6:.1f} uV and "
+          f"stage 2's kT/C {parameters.stage2_noise() * 1e6:.1f} uV)")
     record = {"process": corner.process, "corner": corner.name, "alpha1_word": alpha1, "alpha3_word": alpha3,
               "alpha1": values[0], "alpha3": values[1]}
     (corner.folder / RECORD_NAME).write_text(json.dumps(record, indent=1) + "\n")
