@@ -10,8 +10,8 @@
 * divided by the closed-loop gain that an ac run at 100 kHz measures. The kT/C noise that the phi1
 * resets leave on the capacitors is not in it.
 
-* Lower limit: one bin of the model's SNDR record, 2 MS/s over 4096 samples, so that the flicker
-* noise down to the first bin is counted. tests/test_spice.py holds it to the model's record.
+* Lower limit, the first bin of the model's SNDR record (2 MS/s over 4096 samples), so that the
+* flicker noise the record sees is counted. The model bench and the tests hold it to the record.
 .param noise_fmin = 488.28125
 
 vdd vdd 0 {vdd}

@@ -5,7 +5,6 @@ import fcntl
 import math
 import os
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -212,10 +211,10 @@ def main():
     untrimmed = model.sndr(model.Stage(parameters, seed=MODEL_SEED), logic, *model.untrimmed_words())
 
     # the same words on other draws of mismatch, offsets and noise
-    started = time.perf_counter(), time.process_time(), os.times()
+    started = os.times()
     spread = model.sndr_over_seeds(parameters, logic, table[0], table[1], SPREAD_SEEDS)
-    ended = time.perf_counter(), time.process_time(), os.times()
-    spread_cpu = ended[1] - started[1] + sum(ended[2][2:4]) - sum(started[2][2:4])
+    ended = os.times()
+    spread_cpu = sum(ended[:4]) - sum(started[:4])
 
     ktc = math.sqrt(model.ktc_variance(caps, corner.celsius))
     lines = [
@@ -225,7 +224,7 @@ def main():
         f"sndr_seeds_worst_db = {spread.min():.3f}",
         f"sndr_seeds_std_db = {spread.std(ddof=1):.3f}",
         f"# SNDR over seeds {SPREAD_SEEDS.start}, {SPREAD_SEEDS.start + SPREAD_SEEDS.step} ... {SPREAD_SEEDS[-1]} "
-        f"({len(spread)} draws, table words): {ended[0] - started[0]:.1f} s, {spread_cpu:.1f} s of CPU with the logic runs",
+        f"({len(spread)} draws, table words): {ended.elapsed - started.elapsed:.1f} s, {spread_cpu:.1f} s of CPU with the logic runs",
         f"cal_edge_err_lsb = {edge_error:.4f}",
         f"cal_bias_lsb = {model.fifth_order_bias_lsb(trim_transfer):.4f}",
         f"alpha1_drift_pct = {100 * (gain / trim_gain - 1):.4f}",
