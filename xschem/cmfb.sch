@@ -24,20 +24,20 @@ C {devices/ipin.sym} -300 450 0 0 {name=p16 lab=phi2b}
 C {devices/ipin.sym} -300 480 0 0 {name=p17 lab=phi1e}
 C {devices/ipin.sym} -300 510 0 0 {name=p18 lab=phi1eb}
 T {control stage: a PMOS pair compares the sensed level with vr, so a supply move leaves the balance} 0 -10 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MT ng=12 m=1 w=48u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MT ng=8 m=1 w=64u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l_XMT_d lab=ct}
 C {devices/lab_pin.sym} 60 100 0 1 {name=l_XMT_g lab=vbp}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l_XMT_s lab=vdd}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l_XMT_b lab=vdd}
-T {6 bias units, twice what XMD needs at balance} 40 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MC ng=2 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
+T {8 bias units} 40 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MC ng=8 m=1 w=32u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l_XMC_d lab=cmn}
 C {devices/lab_pin.sym} 380 100 0 1 {name=l_XMC_g lab=cmc}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l_XMC_s lab=ct}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l_XMC_b lab=ct}
-T {sense side, weak inversion} 360 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=MR ng=2 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 130 0 0 {name=l_XMR_d lab=vss}
+T {sense side, deep weak inversion for gm} 360 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=MR ng=8 m=1 w=32u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 130 0 0 {name=l_XMR_d lab=dr}
 C {devices/lab_pin.sym} 700 100 0 1 {name=l_XMR_g lab=vr}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l_XMR_s lab=ct}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l_XMR_b lab=ct}
@@ -48,6 +48,26 @@ C {devices/lab_pin.sym} 1020 100 0 1 {name=l_XMD_g lab=cmn}
 C {devices/lab_pin.sym} 1060 130 0 0 {name=l_XMD_s lab=vss}
 C {devices/lab_pin.sym} 1060 100 0 0 {name=l_XMD_b lab=vss}
 T {a quarter of the controlled load} 1000 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MDR ng=6 m=1 w=12u l=1u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 70 0 0 {name=l_XMDR_d lab=dr}
+C {devices/lab_pin.sym} 1340 100 0 1 {name=l_XMDR_g lab=dr}
+C {devices/lab_pin.sym} 1380 130 0 0 {name=l_XMDR_s lab=vss}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l_XMDR_b lab=vss}
+T {as XMD, so both sides of the pair see the same drain} 1320 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 100 0 0 {name=MDR2 ng=6 m=1 w=12u l=1u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 70 0 0 {name=l_XMDR2_d lab=cmn}
+C {devices/lab_pin.sym} 1660 100 0 1 {name=l_XMDR2_g lab=dr}
+C {devices/lab_pin.sym} 1700 130 0 0 {name=l_XMDR2_s lab=vss}
+C {devices/lab_pin.sym} 1700 100 0 0 {name=l_XMDR2_b lab=vss}
+T {takes XMR's current back out of cmn: XMD carries XMS plus the difference of the pair, so the loop gain
+of both halves holds the balance within a few mV over the corners} 1640 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MS ng=3 m=1 w=25.8u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 130 0 0 {name=l_XMS_d lab=cmn}
+C {devices/lab_pin.sym} 1980 100 0 1 {name=l_XMS_g lab=vbp}
+C {devices/lab_pin.sym} 2020 70 0 0 {name=l_XMS_s lab=vdd}
+C {devices/lab_pin.sym} 2020 100 0 0 {name=l_XMS_b lab=vdd}
+T {the controlled load's share at balance, 3.2 bias units; set where the output common mode
+is centred between slow_cold and fast_hot} 1960 145 0 0 0.18 0.18 {}
 T {refresh level, from ground} 0 210 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 320 0 0 {name=MBP ng=1 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 350 0 0 {name=l_XMBP_d lab=vr}

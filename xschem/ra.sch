@@ -87,10 +87,10 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1420 0 0 {name=Crn m=1 w=14u l=14u model=cap_cmi
 C {devices/lab_pin.sym} 1040 1390 0 0 {name=l_XCrn_c0 lab=rn1}
 C {devices/lab_pin.sym} 1040 1450 0 0 {name=l_XCrn_c1 lab=rn2}
 T {as XCrp} 1000 1465 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1420 0 0 {name=Ccm m=1 w=22u l=22u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 1420 0 0 {name=Ccm m=1 w=44u l=44u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1390 0 0 {name=l_XCcm_c0 lab=cmc}
 C {devices/lab_pin.sym} 1360 1450 0 0 {name=l_XCcm_c1 lab=vss}
-T {divides the sensed level, slowing the common-mode loop; smaller than before because the refresh capacitors no longer load cmc in phi2} 1320 1465 0 0 0.18 0.18 {}
+T {2.9 pF, divides the sensed level, so the pair's high gain still leaves the common-mode loop near 80 degrees} 1320 1465 0 0 0.18 0.18 {}
 T {summing-node reset} 0 1750 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1860 0 0 {name=MRP ng=1 m=1 w=4u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 1830 0 0 {name=l_XMRP_d lab=sump}
