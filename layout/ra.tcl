@@ -2,21 +2,21 @@
 
 # device sizes: w of one finger, l, fingers (the schematic's w is the product of the first and last)
 # OTA
-set size(tail)     {4 1 14}     ;# XM1
-set size(pair)     {5 0.5 2}    ;# XM2, XM3, each drawn as four units
+set size(tail)     {4 1 56}     ;# XM1
+set size(pair)     {5 0.5 4}    ;# XM2, XM3, each drawn as four units
 set size(pdummy)   {5 0.5 2}
-set size(pcasc)    {5 0.3 8}    ;# XM4, XM5
-set size(ncasc)    {9 1 2}      ;# XM6, XM7
-set size(nload)    {2.6 1 1}    ;# XM8, XM9
-set size(ncm)      {2 1 6}      ;# XM10, XM11
-set size(nout)     {3.5 1 2}    ;# XM12, XM13
-set size(pout)     {4 1 6}      ;# XM14, XM15
+set size(pcasc)    {5 0.3 32}   ;# XM4, XM5
+set size(ncasc)    {9 1 16}     ;# XM6, XM7
+set size(nload)    {2.6 1 4}    ;# XM8, XM9
+set size(ncm)      {2 1 24}     ;# XM10, XM11
+set size(nout)     {3 1 2}      ;# XM12, XM13
+set size(pout)     {4 1 12}     ;# XM14, XM15
 set size(stageq)   {2 0.13 1}   ;# XM16
 # CMFB
-set size(cmctl)    {4 2 6}      ;# XMC
-set size(cmload)   {2 1 3}      ;# XMD
-set size(repn)     {1.9 1 1}    ;# XMBN
-set size(repp)     {4 2 2}      ;# XMBP
+set size(cmtail)   {4 1 12}     ;# XMT
+set size(cmpair)   {4 1 1}      ;# XMC, XMR, each drawn as two units
+set size(cmload)   {2 1 6}      ;# XMD
+set size(repp)     {8 1 1}      ;# XMBP
 set size(switchn)  {0.5 0.13 1} ;# XM1, XM3, XM5, XM7, XM9, XM11, XM13, XM15
 set size(switchp)  {1 0.13 1}   ;# XM2, XM4, XM6, XM8, XM10, XM12, XM14, XM16
 # resets and equaliser
@@ -25,23 +25,28 @@ set size(rdiff)    {6 0.13 2}   ;# XMRD, drawn as two halves
 set size(eqn)      {4 0.13 1}   ;# XMEN
 set size(eqp)      {8 0.13 1}   ;# XMEP
 # bias
-set size(bunit)    {4 1 1}      ;# XM3, XM4, XM8, XM10, XM12
+set size(bdiode)   {4 1 1}      ;# XM1
+set size(bunit)    {8 1 1}      ;# XM3, XM4, XM8, XM10
 set size(bcore)    {4 1 4}      ;# XM2
 set size(bcasc)    {8 0.5 1}    ;# XM13
 set size(bpullup)  {0.15 20 1}  ;# XM5
 set size(bclear)   {8 0.5 1}    ;# XM6
 set size(bpull)    {0.3 1 1}    ;# XM7
 set size(breplica) {2.7 1 1}    ;# XM9
-set size(bload)    {2 1 1}      ;# XM11
-# resistors: w, l
-set rsize(miller)  {0.5 15}     ;# ota XR1, XR2
-set rsize(core)    {0.5 23}     ;# bias XR1
-set rsize(casc)    {0.5 70}     ;# bias XR2
-set rsize(icm)     {0.5 116}    ;# bias XR3
-set rsize(pcg)     {0.5 24}     ;# bias XR4
+set size(bload)    {4 1 1}      ;# XM11
+set size(bsink)    {4 1 1}      ;# XM14, XM16
+set size(bicm)     {4 0.5 1}    ;# XM12
+set size(bpcg)     {8 0.3 1}    ;# XM15
+# resistors: model, w, l
+set rsize(miller)  {rppd 0.5 15}    ;# ota XR1, XR2
+set rsize(core)    {rppd 0.5 23}    ;# bias XR1
+set rsize(casc)    {rhigh 0.5 8.6}  ;# bias XR2
+set rsize(icm)     {rhigh 0.5 12.4} ;# bias XR3
+set rsize(pcg)     {rhigh 0.5 28.7} ;# bias XR4
+set rsize(refresh) {rppd 0.5 60}    ;# cmfb XRvr
 # capacitors: w, l
 set csize(cf)      {22.3 22.3}  ;# XCfp, XCfn
-set csize(cmiller) {21.6 21.6}  ;# ota XC1, XC2
+set csize(cmiller) {30.5 30.5}  ;# ota XC1, XC2
 set csize(csense)  {8 8}        ;# XCsp, XCsn
 set csize(crefresh) {14 14}     ;# XCrp, XCrn
 set csize(cdiv)    {22 22}      ;# XCcm
@@ -107,9 +112,9 @@ proc mos {inst kind sizename gate drain source args} {
 
 proc res {inst sizename a b} {
     global rsize dev
-    lassign $rsize($sizename) w l
+    lassign $rsize($sizename) model w l
     fresh
-    magic::gencell sg13g2::rppd $inst w $w l $l bar 0 guard 0
+    magic::gencell sg13g2::$model $inst w $w l $l bar 0 guard 0
     select cell $inst
     rotate 90
     select clear
@@ -236,11 +241,11 @@ proc stub {x y name net} {
     lappend stubs [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $net]
 }
 
-# stubs of different nets that would touch
-proc clashes {} {
-    global stubs
+# vertical wires of different nets that would touch, metal2 stubs or metal4 risers
+proc clashes {listname} {
+    upvar #0 $listname wires
     set found 0
-    set sorted [lsort -real -index 0 $stubs]
+    set sorted [lsort -real -index 0 $wires]
     set n [llength $sorted]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $sorted $i] xa ya1 ya2 na
@@ -269,7 +274,7 @@ proc tracks {} {
 
 # metal4 spine joining the tracks of one net in several channels
 proc spine {net x names} {
-    global half reach
+    global half reach risers
     set ys {}
     foreach name $names {
         set yt [track_y $name $net]
@@ -280,6 +285,7 @@ proc spine {net x names} {
     set ys [lsort -real $ys]
     rect metal4 [expr {$x - $half}] [expr {[lindex $ys 0] - $half - 0.05}] \
         [expr {$x + $half}] [expr {[lindex $ys end] + $half + 0.05}]
+    lappend risers [list $x [lindex $ys 0] [lindex $ys end] $net]
 }
 
 # terminals of a placed transistor to the channels above and below
@@ -334,7 +340,7 @@ proc wire_res {inst up} {
 # Bottom plate by a metal5 tab, top plate by a TopMetal1 tab, each dropped to metal4 and down to the channel.
 # Right of the axis the tabs are mirrored, so that both halves of a pair see the same wiring.
 proc wire_cap {inst down} {
-    global dev half axis reach
+    global dev half axis reach risers
     lassign [bbox $inst] x1 y1 x2 y2
     set d $dev($inst)
     if {($x1 + $x2) / 2.0 < $axis} {
@@ -354,6 +360,7 @@ proc wire_cap {inst down} {
     foreach x [list $xb $xt] y [list [expr {$y1 - 0.7}] $ytab] net [list [dict get $d bottom] [dict get $d top]] {
         set yt [track_y $down $net]
         rect metal4 [expr {$x - $half}] [expr {$yt - $half - 0.05}] [expr {$x + $half}] [expr {$y + 0.3}]
+        lappend risers [list $x $yt [expr {$y + 0.3}] $net]
         via via3 $x $yt
         lappend reach($down,$net) $x
     }
@@ -383,36 +390,52 @@ proc pin {net layer x y} {
 load ra -force
 snap internal
 drc off
+set stubs {}
+set risers {}
 
-# bias resistors
-res bR3 icm vicm vpc
-res bR2 casc vbnc nd
-res bR4 pcg vpc vss
+# bias and refresh-level resistors
 res bR1 core sr vss
+res bR2 casc vbnc nd
+res bR3 icm vdd rt
+res bR4 pcg vdd rc
+res cRvr refresh vr vss
 
-# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB load and replica
-mos bM1  nmos bunit    g1   g1   vss
+# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB load
+mos bM1  nmos bdiode   g1   g1   vss
 mos bM2  nmos bcore    g1   d2   sr
 mos bM13 nmos bcasc    vbnc vbp  d2  d down s up
 mos bM6  nmos bclear   g1   st   vss
 mos bM7  nmos bpull    st   vbp  vss
 mos bM9  nmos breplica nd   nd   vss
 mos bM11 nmos bload    vbn  vbn  vss
+mos bM14 nmos bsink    vbn  vicm vss
+mos bM16 nmos bsink    vbn  vpc  vss
 mos M11  nmos ncm      cmn  sp   vss
 mos M9   nmos nload    vbn  sp   vss
 mos M8   nmos nload    vbn  sn   vss
 mos M10  nmos ncm      cmn  sn   vss
 mos cMD  nmos cmload   cmn  cmn  vss
-mos cMBN nmos repn     cmn  vr   vss
 
-# row 2: bias PMOS and replica load, OTA cascodes and output NMOS, CMFB NMOS switches
+# row 2: CMFB pair in its own well, replica in another, bias PMOS, OTA cascodes and output NMOS,
+# CMFB NMOS switches
+set ctwell {}
+foreach {unit part} {C 1 R 1 R 2 C 2} {
+    if {$unit eq "C"} {
+        lappend ctwell [mos cMC$part pmos cmpair cmc cmn ct d down s up]
+    } else {
+        lappend ctwell [mos cMR$part pmos cmpair vr vss ct d down s up]
+    }
+}
+mos bM12 pmos bicm     vicm vicm rt   d down s up gdown 1
 mos bM3  pmos bunit    vbp  g1   vdd  d down s up
 mos bM4  pmos bunit    vbp  vbp  vdd  d down s up
 mos bM8  pmos bunit    vbp  vbnc vdd  d down s up
 mos bM10 pmos bunit    vbp  vbn  vdd  d down s up
-mos bM12 pmos bunit    vbp  vicm vdd  d down s up
+mos bM15 pmos bpcg     vpc  vpc  rc   d down s up gdown 1
 mos bM5  pmos bpullup  vss  st   vdd  d down s up polycov 90
-mos cMBP pmos repp     vr   vr   vdd  d down s up
+mos cMBP pmos repp     vbp  vr   vdd  d down s up
+mos cMT  pmos cmtail   vbp  ct   vdd  d up s up
+set biasp {bM3 bM4 bM8 bM10 bM15 bM5 cMBP}
 mos M12  nmos nout     xp   otap vss
 mos M7   nmos ncasc    vbnc xp   sp
 mos M16  nmos stageq   phi1 xp   xn   d up s up gdown 1
@@ -424,13 +447,12 @@ foreach {inst gate drain source} {
     cM9 phi1e rp1 resp  cM11 phi1 rp2 cmc  cM13 phi1e rn1 resn  cM15 phi1 rn2 cmc
 } { mos $inst nmos switchn $gate $drain $source d up s up gdown 1 }
 
-# row 3: OTA PMOS, CMFB control and PMOS switches, output equaliser
+# row 3: OTA PMOS, CMFB PMOS switches, output equaliser
 mos M14  pmos pout     vbp  otap vdd  d down s up
 mos M4   pmos pcasc    vpc  xp   dp   d down s up
-mos M1   pmos tail     vbp  tail vdd
+mos M1   pmos tail     vbp  tail vdd  d up s up
 mos M5   pmos pcasc    vpc  xn   dn   d down s up
 mos M15  pmos pout     vbp  otan vdd  d down s up
-mos cMC  pmos cmctl    cmc  cmn  vdd  d down s down
 mos MEP  pmos eqp      phi1b resp resn d down s down
 foreach {inst gate drain source} {
     cM2 phi2b rp1 vcm  cM4 phi2b rp2 vr  cM6 phi2b rn1 vcm  cM8 phi2b rn2 vr
@@ -526,13 +548,12 @@ proc order {name} {
 }
 
 # rows from the bottom: name, left, centre, right, channel above, channel below
-set biasp {bM3 bM4 bM8 bM10 bM12 bM5 cMBP}
+set row2p [concat bM12 4.0 $biasp]
 set rows [list \
-    [list resA {} {bR3} {} ch0 {}] \
-    [list resB {} {bR2 bR4 bR1} {} ch0 {}] \
-    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11} {M11 M9 M8 M10} {cMD cMBN} ch1 ch0] \
-    [list row2 [concat $biasp 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} {cM5 cM7 cM13 cM15 MEN} ch2 ch1] \
-    [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {cM6 cM8 cM14 cM16 MEP cMC} ch3 ch2] \
+    [list res {bR1 bR2 bR3 bR4} {cRvr} {} ch0 {}] \
+    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11 bM14 bM16} {M11 M9 M8 M10} {cMD} ch1 ch0] \
+    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {cM5 cM7 cM13 cM15 MEN 4.0 cMT 4.0} $ctwell] ch2 ch1] \
+    [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {cM6 cM8 cM14 cM16 MEP} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
     [list caps {Crp Csp C1} {Cfp Cfn} {C2 Csn Crn} {} ch4]]
 
@@ -550,24 +571,27 @@ need ch2 vss above
 # ties
 need ch0 vss above
 need ch1 vss above
-need ch2 vdd above
 need ch2 vdd below
+need ch3 vdd above
+need ch2 ct below
+need ch2 rt below
 need ch3 tail above
 need ch4 vss below
 
 # nets that cross rows, each on a metal4 spine at a chosen x
 set spines {
-    vicm -57   {ch0 ch1 ch4}
+    vicm -57   {ch1 ch4}
     vbnc -45   {ch0 ch1 ch2}
     vss  -33.5 {ch0 ch1 ch2 ch4}
     vbp  -28   {ch0 ch1 ch2 ch3}
     otap -25   {ch2 ch4}
-    vdd  -20   {ch2 ch3}
+    vdd  -20   {ch0 ch2 ch3}
     nd   -18.5 {ch0 ch1}
+    rt   -60   {ch0 ch2}
+    rc   -62   {ch0 ch2}
     xp   -16   {ch2 ch4}
-    vpc  11.3  {ch0 ch3}
+    vpc  11.3  {ch1 ch3}
     xn   16    {ch2 ch4}
-    cmn  20    {ch1 ch2}
     otan 25    {ch2 ch4}
     resp -36   {ch2 ch4}
     rp1  -37.5 {ch2 ch4}
@@ -575,8 +599,8 @@ set spines {
     resn 36    {ch2 ch4}
     rn1  37.5  {ch2 ch4}
     rn2  39    {ch2 ch4}
-    cmc  41    {ch2 ch3 ch4}
-    vr   -48   {ch1 ch2}
+    cmc  41    {ch2 ch4}
+    vr   -48   {ch0 ch1 ch2}
 }
 # The share clock phi1e climbs at the far left, under the ground plate of cCvr, to stay clear of the
 # input pair and the summing nodes.
@@ -586,15 +610,31 @@ append spines {
 foreach {net x names} $spines {
     foreach name $names { need $name $net spine }
 }
+
+# every net that several channels carry needs its spine
+foreach name [array names want] {
+    dict for {net side} $want($name) { lappend carriers($net) $name }
+}
+foreach net [array names carriers] {
+    if {[llength $carriers($net)] < 2} continue
+    set found [lsearch -exact $spines $net]
+    if {$found < 0 || [lsort [lindex $spines [expr {$found + 2}]]] ne [lsort $carriers($net)]} {
+        error "net $net is in [lsort $carriers($net)] with no spine to match"
+    }
+}
+
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
-set prefer(ch2) {vbp vr vcm resp resn rp1 rp2 rn1 rn2 cmc cmn xp xn otap otan vdd}
+set prefer(ch2) {vdd ct rt rc vbp vr vcm resp resn rp1 rp2 rn1 rn2 cmc xp xn otap otan}
 set prefer(ch3) {tail dn dp}
+# the resistors reach ch0 from below, so the nets of row 1's sources go on top
+set exact(ch0) {vbnc nd vdd rt rc vr sr vss vbp}
 # the clocks of the nmos switches come from below, on top of ch1, behind a ground track from the bias nets
-set exact(ch1) {d2 g1 vbnc st vbp nd vbn sp cmn sn vr vicm vss phi1e phi1 phi2}
+set exact(ch1) {d2 g1 vbnc st vbp nd vbn vpc sp cmn sn vr vicm vss phi1e phi1 phi2}
 # the summing nodes lie between ground and vicm tracks, five tracks from the reset clock
 set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp otap cmc otan resn rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name]
+    puts "channel $name: $chanlist($name)"
 }
 
 # placement from the bottom up
@@ -609,6 +649,7 @@ foreach r $rows {
     set top($name) [row $y $axis $left $centre $right]
     set y [expr {$top($name) + 0.9}]
 }
+foreach inst [array names dev] { puts "place $inst [bbox $inst]" }
 
 set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
 place bC1 [lindex [bbox Crp] 0] [expr {$ytop + 3.2}]
@@ -642,21 +683,28 @@ proc span {insts} {
 }
 
 # wells and ties
-lassign [lindex $rows 2] name left centre right
+lassign [lindex $rows 1] name left centre right
 lassign [span [devices $left $centre $right]] x1 y1 x2 y2
-tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row1) - 0.7}] ch0 vss
+tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row1) - 0.7}] ch0 vss right
 
-lassign [lindex $rows 3] name left centre right
-lassign [span $biasp] x1 y1 x2 y2
-rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.4}] [expr {$x2 + 0.6}] [expr {$top(row2) + 1.2}]
-tie n [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] [expr {$top(row2) + 0.6}] ch2 vdd left
-lassign [span [devices [lrange $left [llength $biasp] end] $centre $right]] x1 y1 x2 y2
+# row 2 holds three n-wells, for ct, rt and vdd
+foreach {group net} [list bM12 rt $biasp vdd cMT vdd $ctwell ct] {
+    lassign [span $group] x1 y1 x2 y2
+    rect nwell [expr {$x1 - 1.4}] [expr {$y1 - 0.4}] [expr {$x2 + 1.4}] [expr {$top(row2) + 1.2}]
+    tie n [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$top(row2) + 0.6}] ch2 $net left
+}
+lassign [lindex $rows 2] name left centre right
+set row2n {}
+foreach inst [devices $left $centre $right] {
+    if {[dict get $dev($inst) kind] eq "nmos"} { lappend row2n $inst }
+}
+lassign [span $row2n] x1 y1 x2 y2
 tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row2) - 0.7}] ch1 vss
 
-lassign [lindex $rows 4] name left centre right
+lassign [lindex $rows 3] name left centre right
 lassign [span [devices $left $centre $right]] x1 y1 x2 y2
 rect nwell [expr {$x1 - 2.5}] [expr {$base(row3) - 1.3}] [expr {$x2 + 2.5}] [expr {$y2 + 0.4}]
-tie n [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row3) - 0.7}] ch2 vdd
+tie n [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row3) - 0.7}] ch3 vdd
 
 lassign [span $pair] x1 y1 x2 y2
 rect nwell [expr {$x1 - 2.5}] [expr {$base(row4) - 1.3}] [expr {$x2 + 2.5}] [expr {$y2 + 0.4}]
@@ -666,8 +714,9 @@ tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.1}] [expr {$top(row4) + 0.4}] ch4 vss ri
 lassign [span {MRN MRDb}] x1 y1 x2 y2
 tie p [expr {$x1 - 0.5}] [expr {$x2 + 1.6}] [expr {$top(row4) + 0.4}] ch4 vss right
 
-if {[clashes]} { error "stubs of different nets touch" }
+if {[clashes stubs]} { error "stubs of different nets touch" }
 foreach {net x names} $spines { spine $net $x $names }
+if {[clashes risers]} { error "metal4 of different nets touch" }
 tracks
 
 # ports on their metal3 tracks
@@ -684,7 +733,7 @@ select top cell
 drc on
 drc check
 drc catchup
-foreach {why boxes} [drc listall why] { puts "magic drc: [llength $boxes] x $why" }
+foreach {why boxes} [drc listall why] { puts "magic drc: [llength $boxes] x $why [lrange $boxes 0 3]" }
 file mkdir build/layout
 gds write build/layout/ra.gds
 quit -noprompt
