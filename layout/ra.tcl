@@ -590,7 +590,7 @@ set spines {
     rt   -60   {ch0 ch2}
     rc   -62   {ch0 ch2}
     xp   -16   {ch2 ch4}
-    vpc  11.3  {ch1 ch3}
+    vpc  -43.5 {ch1 ch3}
     xn   16    {ch2 ch4}
     otan 25    {ch2 ch4}
     resp -36   {ch2 ch4}
@@ -649,13 +649,12 @@ foreach r $rows {
     set top($name) [row $y $axis $left $centre $right]
     set y [expr {$top($name) + 0.9}]
 }
-foreach inst [array names dev] { puts "place $inst [bbox $inst]" }
 
 set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
-place bC1 [lindex [bbox Crp] 0] [expr {$ytop + 3.2}]
+place bC1 [lindex [bbox bM12] 0] [expr {$ytop + 3.2}]
 place cCvr [expr {[lindex [bbox bC1] 2] + 2.0}] [expr {$ytop + 3.2}]
 set ytop [track_y ch2 [lindex $chanlist(ch2) end]]
-place Ccm [expr {[lindex [bbox Crn] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
+place Ccm [expr {[lindex [bbox MEP] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
 
 # wiring of every device
 wire_cap bC1 ch1
@@ -733,7 +732,7 @@ select top cell
 drc on
 drc check
 drc catchup
-foreach {why boxes} [drc listall why] { puts "magic drc: [llength $boxes] x $why [lrange $boxes 0 3]" }
+foreach {why boxes} [drc listall why] { puts "magic drc: [llength $boxes] x $why" }
 file mkdir build/layout
 gds write build/layout/ra.gds
 quit -noprompt
