@@ -552,10 +552,10 @@ set row2p [concat bM12 4.0 $biasp]
 set rows [list \
     [list res {bR1 bR2 bR3 bR4} {cRvr} {} ch0 {}] \
     [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11 bM14 bM16} {M11 M9 M8 M10} {cMD} ch1 ch0] \
-    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {cM5 cM7 cM13 cM15 MEN 4.0 cMT 4.0} $ctwell] ch2 ch1] \
-    [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {cM6 cM8 cM14 cM16 MEP} ch3 ch2] \
+    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {MEN cM5 cM7 cM13 cM15 4.0 cMT 4.0} $ctwell] ch2 ch1] \
+    [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {MEP cM6 cM8 cM14 cM16} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
-    [list caps {Crp Csp C1} {Cfp Cfn} {C2 Csn Crn} {} ch4]]
+    [list caps {Crp C1 Csp} {Cfp Cfn} {Csn C2 Crn} {} ch4]]
 
 foreach r $rows {
     lassign $r name left centre right up down
@@ -584,22 +584,22 @@ set spines {
     vbnc -45   {ch0 ch1 ch2}
     vss  -33.5 {ch0 ch1 ch2 ch4}
     vbp  -28   {ch0 ch1 ch2 ch3}
-    otap -25   {ch2 ch4}
+    otap -69   {ch2 ch4}
     vdd  -20   {ch0 ch2 ch3}
     nd   -18.5 {ch0 ch1}
     rt   -60   {ch0 ch2}
     rc   -62   {ch0 ch2}
-    xp   -16   {ch2 ch4}
+    xp   -54.5 {ch2 ch4}
     vpc  -43.5 {ch1 ch3}
-    xn   16    {ch2 ch4}
-    otan 25    {ch2 ch4}
-    resp -36   {ch2 ch4}
+    xn   54.5  {ch2 ch4}
+    otan 69    {ch2 ch4}
+    resp -35   {ch2 ch4}
     rp1  -37.5 {ch2 ch4}
     rp2  -39   {ch2 ch4}
-    resn 36    {ch2 ch4}
+    resn 35    {ch2 ch4}
     rn1  37.5  {ch2 ch4}
     rn2  39    {ch2 ch4}
-    cmc  41    {ch2 ch4}
+    cmc  42.5  {ch2 ch4}
     vr   -48   {ch0 ch1 ch2}
 }
 # The share clock phi1e climbs at the far left, under the ground plate of cCvr, to stay clear of the
@@ -624,7 +624,7 @@ foreach net [array names carriers] {
 }
 
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
-set prefer(ch2) {vdd ct rt rc vbp vr vcm resp resn rp1 rp2 rn1 rn2 cmc xp xn otap otan}
+set prefer(ch2) {vdd ct rt rc vbp vr cmc vcm resp resn rp1 rp2 rn1 rn2 xp xn otap otan}
 set prefer(ch3) {tail dn dp}
 # the resistors reach ch0 from below, so the nets of row 1's sources go on top
 set exact(ch0) {vbnc nd vdd rt rc vr sr vss vbp}
@@ -654,7 +654,7 @@ set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
 place bC1 [lindex [bbox bM12] 0] [expr {$ytop + 3.2}]
 place cCvr [expr {[lindex [bbox bC1] 2] + 2.0}] [expr {$ytop + 3.2}]
 set ytop [track_y ch2 [lindex $chanlist(ch2) end]]
-place Ccm [expr {[lindex [bbox MEP] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
+place Ccm [expr {[lindex [bbox cM16] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
 
 # wiring of every device
 wire_cap bC1 ch1
