@@ -416,8 +416,8 @@ mos M8   nmos nload    vbn  sn   vss
 mos M10  nmos ncm      cmn  sn   vss
 mos cMD  nmos cmload   cmn  cmn  vss
 
-# row 2: CMFB pair in its own well, replica in another, bias PMOS, OTA cascodes and output NMOS,
-# CMFB NMOS switches
+# row 2: bias PMOS with the replica bM12 in a well of its own, OTA cascodes and output NMOS,
+# CMFB NMOS switches, tail and control pair, the pair interdigitated in a well tied to ct
 set ctwell {}
 foreach {unit part} {C 1 R 1 R 2 C 2} {
     if {$unit eq "C"} {
@@ -579,6 +579,8 @@ need ch3 tail above
 need ch4 vss below
 
 # nets that cross rows, each on a metal4 spine at a chosen x
+# The output spines drop beside the Miller capacitors, away from the summing nodes. A fraction of a fF
+# from otap to sump bypasses the loop probe of ra_loop and costs about 1 dB of measured loop gain.
 set spines {
     vicm -57   {ch1 ch4}
     vbnc -45   {ch0 ch1 ch2}
@@ -602,8 +604,7 @@ set spines {
     cmc  42.5  {ch2 ch4}
     vr   -48   {ch0 ch1 ch2}
 }
-# The share clock phi1e climbs at the far left, under the ground plate of cCvr, to stay clear of the
-# input pair and the summing nodes.
+# The share clock phi1e climbs left of the OTA, clear of the input pair and the summing nodes.
 append spines {
     phi1e -51  {ch1 ch4}
 }
@@ -624,8 +625,9 @@ foreach net [array names carriers] {
 }
 
 # where stubs from both sides meet, a net reached from below at the same x must lie lower
-set prefer(ch2) {vdd ct rt rc vbp vr cmc vcm resp resn rp1 rp2 rn1 rn2 xp xn otap otan}
 set prefer(ch3) {tail dn dp}
+# In ch2, vcm keeps resp off cmc and vr. 20 fF from resp to vr cost the common-mode loop 3 degrees of margin.
+set prefer(ch2) {vdd ct rt rc vbp vr cmc vcm resp resn rp1 rp2 rn1 rn2 xp xn otap otan}
 # the resistors reach ch0 from below, so the nets of row 1's sources go on top
 set exact(ch0) {vbnc nd vdd rt rc vr sr vss vbp}
 # the clocks of the nmos switches come from below, on top of ch1, behind a ground track from the bias nets
@@ -634,7 +636,6 @@ set exact(ch1) {d2 g1 vbnc st vbp nd vbn vpc sp cmn sn vr vicm vss phi1e phi1 ph
 set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp otap cmc otan resn rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
     set chanlist($name) [order $name]
-    puts "channel $name: $chanlist($name)"
 }
 
 # placement from the bottom up
