@@ -12,7 +12,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision reference trim clean
+.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision reference powerup supply trim clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -132,7 +132,14 @@ reference: setup netlists layout
 	signoff sim $(RECORDS) stage1_reference --corner tt --at rref=$(REFERENCE_RESISTANCE) --at cref=$(REFERENCE_DECOUPLING) \
 	    -j 8 --out build/records/reference
 
-records: race timing metastable decision reference
+# power-up with the clock running at the coldest and hottest low-supply corners, and a supply step
+powerup: setup netlists layout
+	signoff sim $(RECORDS) stage1_powerup --corner slow_cold,fast_hot -j 2 --out build/records/powerup
+
+supply: setup netlists layout
+	signoff sim $(RECORDS) stage1_supply --corner tt,fast_hot -j 2 --out build/records/supply
+
+records: race timing metastable decision reference powerup supply
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
 	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
 

@@ -2,7 +2,7 @@ stage1: whole stage on transistors, 12 normal cycles of a -1 dBFS near-Nyquist s
 .include lib/stage1_cells.inc
 
 * 5 cycles of the input in 12 samples; 0.5348 V is -1 dBFS of 0.6 V peak
-.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n dstep=0 tdown=1 tup=2 tedge=1n warmup=4 normal=12
+.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n refup=1 dstep=0 tdown=1 tup=2 tedge=1n warmup=4 normal=12
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
 .param rref=10 cref=100n
 .include lib/stage1_sources.inc

@@ -2,7 +2,7 @@ stage1_metastable: DC input on a flash9 threshold, so that its comparator may st
 .include lib/stage1_cells.inc
 
 * vdc = 75 mV is the threshold of b5; one warm-up cycle, then four samples
-.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n dstep=0 tdown=1 tup=2 tedge=1n
+.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n refup=1 dstep=0 tdown=1 tup=2 tedge=1n
 .param fin={5/(12*tclk)} ampl=0 phase=0 vdc=75m
 .param rref=10 cref=100n
 .include lib/stage1_sources.inc

@@ -1,7 +1,7 @@
 stage1_race: calibration with the sequence bits toggling each cycle, their edges tedge after clk rise
 .include lib/stage1_cells.inc
 
-.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n dstep=0 tdown=1 tup=2 tedge=0
+.param tclk=500n tstart=1u tfirst={tstart+20n} tramp=200n refup=1 dstep=0 tdown=1 tup=2 tedge=0
 .param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
 .param rref=10 cref=100n
 .include lib/stage1_sources.inc

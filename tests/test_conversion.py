@@ -192,3 +192,19 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "conv_err_lsb = " in printed
     assert "conv_err_cal_lsb = 0.0000" in printed
+
+
+def test_instants_before_a_time_are_left_out(tmp_path):
+    table = conversion.read_table(synthetic_run(tmp_path / "run.dat"))
+    start = FIRST + 6 * PERIOD
+    found = conversion.samples(table, VDD, 0, 11, after=start)
+    assert found[0].time == pytest.approx(start + PERIOD / 2 + 0.5e-9, abs=2e-9)
+    assert all(sample.time >= start for sample in found)
+    with pytest.raises(MeasurementError):
+        conversion.samples(table, VDD, 0, 16, after=start)
+
+
+def test_a_cut_after_the_last_instant_fails(tmp_path):
+    table = conversion.read_table(synthetic_run(tmp_path / "run.dat"))
+    with pytest.raises(MeasurementError):
+        conversion.samples(table, VDD, 0, 1, after=FIRST + 20 * PERIOD)

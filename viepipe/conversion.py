@@ -94,10 +94,11 @@ def logic_value(table, name, when, vdd):
     return int(value >= 0.5 * vdd)
 
 
-def samples(table, vdd, warmup, expected):
-    """Every scored sample of the run, in time order."""
+def samples(table, vdd, warmup, expected, after=0.0):
+    """Every scored sample of the run, in time order; instants before after (s) are left out too."""
     time = table["time"]
     instants = falling_edges(time, table["v(xdut.phi1e)"], vdd / 2)
+    instants = instants[instants >= after]
     if len(instants) < warmup + 2:
         raise MeasurementError(f"only {len(instants)} sampling instants in the run")
     period = float(np.median(np.diff(instants)))
@@ -175,6 +176,7 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", help="wrdata file (default: stage1.dat in $SIGNOFF_DIR)")
     parser.add_argument("--warmup", type=int, default=1, help="sampling instants left out at the start")
     parser.add_argument("--samples", type=int, required=True, help="samples the run must score")
+    parser.add_argument("--after", type=float, default=0.0, help="sampling instants before this time (s) left out")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--calibration", type=int, help="how many of the samples must be calibration cycles")
     parser.add_argument("--hold", action="store_true", help="print residue_hold_mv too")
@@ -188,7 +190,7 @@ def main(argv=None):
         return 2
     try:
         table = read_table(path)
-        found = samples(table, vdd, arguments.warmup, arguments.samples)
+        found = samples(table, vdd, arguments.warmup, arguments.samples, arguments.after)
         results = figures(found, arguments.calibration)
         if arguments.hold:
             results["residue_hold_mv"] = 1e3 * residue_hold(table, found, vdd)

@@ -1,21 +1,26 @@
 * Bench around stage1: supply, references, clock, input, control bits and the stage-2 stand-in.
 * The deck that includes this sets the start, the clock, the input (sine of ampl and fin plus vdc), the
-* references' source resistance rref and decoupling cref, the control bits, the supply ramp tramp and a
-* supply step of the fraction dstep, down over 1 us from tdown and back up over 1 us from tup.
+* references' source resistance rref and decoupling cref, the control bits, the supply ramp tramp, refup
+* and a supply step of the fraction dstep, down over 1 us from tdown and back up over 1 us from tup.
 
-* The run starts with every node at zero (uic): supply and references ramp up together over tramp.
+* The run starts with every node at zero (uic) and the supply ramps up over tramp. The references come from
+* outside the stage: with refup = 1 they are up before it, on their own decoupling, and with refup = 0 they
+* ramp with the supply.
 vvdd vdd_src 0 pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+1u} {vdd*(1-dstep)} {tup} {vdd*(1-dstep)} {tup+1u} {vdd})
 rvdd vdd_src vdd 0.5
 cvdd vdd 0 1n
-vvrefp vrefp_src 0 pwl(0 0 {tramp} {vrefp})
+vvrefp vrefp_src 0 pwl(0 {refup*vrefp} {tramp} {vrefp})
 rvrefp vrefp_src vrefp {rref}
 cvrefp vrefp 0 {cref}
-vvrefn vrefn_src 0 pwl(0 0 {tramp} {vrefn})
+vvrefn vrefn_src 0 pwl(0 {refup*vrefn} {tramp} {vrefn})
 rvrefn vrefn_src vrefn {rref}
 cvrefn vrefn 0 {cref}
-vvcm vcm_src 0 pwl(0 0 {tramp} {vcm})
+vvcm vcm_src 0 pwl(0 {refup*vcm} {tramp} {vcm})
 rvcm vcm_src vcm {rref}
 cvcm vcm 0 {cref}
+.if (refup == 1)
+.ic v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
+.endif
 
 * 2 MHz clock, rising at tfirst + k tclk. It is high through the start, so the stage waits in phi1 with
 * the summing nodes held by their reset switches; its level follows the supply.

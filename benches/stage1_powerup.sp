@@ -1,0 +1,30 @@
+stage1_powerup: supply and references ramped from zero over 10 us with the clock and a sine running
+.include lib/stage1_cells.inc
+
+* Every sample from 20 us on is scored: 8 normal samples of the -1 dBFS near-Nyquist sine.
+.param tclk=500n tstart=0 tfirst={tstart+20n} tramp=10u refup=0 dstep=0 tdown=1 tup=2 tedge=1n
+.param fin={5/(12*tclk)} ampl=0.5348 phase=17 vdc=0
+.param rref=10 cref=100n
+.include lib/stage1_sources.inc
+vcal cal_src 0 0
+vt1 t1_src 0 0
+vt2 t2_src 0 0
+vt3 t3_src 0 0
+
+.save v(vinp_src) v(vinn_src) v(xdut.phi1e) v(cal) v(t1) v(t2) v(t3) v(resp) v(resn)
++ v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
++ v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
++ v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
+.option klu
+.tran 5n {20u+8.3*tclk} uic
+
+.control
+run
+let vin = v(vinp_src) - v(vinn_src)
+let outcm = 0.5*(v(resp) + v(resn))
+set wr_singlescale
+set wr_vecnames
+wrdata stage1.dat vin v(xdut.phi1e) v(cal) v(t1) v(t2) v(t3) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(d2_8) v(d2_9) v(d2_10) v(d2_11) v(d2_12) v(d2_13) v(d2_14) v(d2_15)
+wrdata stage1_outcm.txt outcm
+.endc
+.end
