@@ -13,9 +13,10 @@ set size(nout)     {3 1 2}      ;# XM12, XM13
 set size(pout)     {4 1 12}     ;# XM14, XM15
 set size(stageq)   {2 0.13 1}   ;# XM16
 # CMFB
-set size(cmtail)   {4 1 12}     ;# XMT
-set size(cmpair)   {4 1 1}      ;# XMC, XMR, each drawn as two units
-set size(cmload)   {2 1 6}      ;# XMD
+set size(cmtail)   {8 1 8}      ;# XMT
+set size(cmpair)   {4 1 4}      ;# XMC, XMR, each drawn as two units
+set size(cmload)   {2 1 6}      ;# XMD, XMDR, XMDR2
+set size(cmshare)  {8.6 1 3}    ;# XMS
 set size(repp)     {8 1 1}      ;# XMBP
 set size(switchn)  {0.5 0.13 1} ;# XM1, XM3, XM5, XM7, XM9, XM11, XM13, XM15
 set size(switchp)  {1 0.13 1}   ;# XM2, XM4, XM6, XM8, XM10, XM12, XM14, XM16
@@ -49,7 +50,7 @@ set csize(cf)      {22.3 22.3}  ;# XCfp, XCfn
 set csize(cmiller) {30.5 30.5}  ;# ota XC1, XC2
 set csize(csense)  {8 8}        ;# XCsp, XCsn
 set csize(crefresh) {14 14}     ;# XCrp, XCrn
-set csize(cdiv)    {22 22}      ;# XCcm
+set csize(cdiv)    {44 44}      ;# XCcm
 set csize(creplica) {10 10}     ;# XCvr
 set csize(cicm)    {20 20}      ;# bias XC1
 
@@ -415,6 +416,8 @@ mos M9   nmos nload    vbn  sp   vss
 mos M8   nmos nload    vbn  sn   vss
 mos M10  nmos ncm      cmn  sn   vss
 mos cMD  nmos cmload   cmn  cmn  vss
+mos cMDR nmos cmload   dr   dr   vss
+mos cMDR2 nmos cmload  dr   cmn  vss
 
 # row 2: bias PMOS with the replica bM12 in a well of its own, OTA cascodes and output NMOS,
 # CMFB NMOS switches, tail and control pair, the pair interdigitated in a well tied to ct
@@ -423,7 +426,7 @@ foreach {unit part} {C 1 R 1 R 2 C 2} {
     if {$unit eq "C"} {
         lappend ctwell [mos cMC$part pmos cmpair cmc cmn ct d down s up]
     } else {
-        lappend ctwell [mos cMR$part pmos cmpair vr vss ct d down s up]
+        lappend ctwell [mos cMR$part pmos cmpair vr dr ct d down s up]
     }
 }
 mos bM12 pmos bicm     vicm vicm rt   d down s up gdown 1
@@ -435,6 +438,7 @@ mos bM15 pmos bpcg     vpc  vpc  rc   d down s up gdown 1
 mos bM5  pmos bpullup  vss  st   vdd  d down s up polycov 90
 mos cMBP pmos repp     vbp  vr   vdd  d down s up
 mos cMT  pmos cmtail   vbp  ct   vdd  d up s up
+mos cMS  pmos cmshare  vbp  cmn  vdd  d down s up
 set biasp {bM3 bM4 bM8 bM10 bM15 bM5 cMBP}
 mos M12  nmos nout     xp   otap vss
 mos M7   nmos ncasc    vbnc xp   sp
@@ -551,8 +555,8 @@ proc order {name} {
 set row2p [concat bM12 4.0 $biasp]
 set rows [list \
     [list res {bR1 bR2 bR3 bR4} {cRvr} {} ch0 {}] \
-    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11 bM14 bM16} {M11 M9 M8 M10} {cMD} ch1 ch0] \
-    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {MEN cM5 cM7 cM13 cM15 4.0 cMT 4.0} $ctwell] ch2 ch1] \
+    [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11 bM14 bM16} {M11 M9 M8 M10} {cMD cMDR cMDR2} ch1 ch0] \
+    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {MEN cM5 cM7 cM13 cM15 4.0 cMT cMS 4.0} $ctwell] ch2 ch1] \
     [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {MEP cM6 cM8 cM14 cM16} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
     [list caps {Crp C1 Csp} {Cfp Cfn} {Csn C2 Crn} {} ch4]]
@@ -565,8 +569,7 @@ foreach r $rows {
 need ch1 vicm above
 need ch1 vss above
 need ch1 vr above
-need ch2 cmc above
-need ch2 vss above
+need ch1 cmc above
 
 # ties
 need ch0 vss above
@@ -601,7 +604,7 @@ set spines {
     resn 35    {ch2 ch4}
     rn1  37.5  {ch2 ch4}
     rn2  39    {ch2 ch4}
-    cmc  42.5  {ch2 ch4}
+    cmc  42.5  {ch1 ch2 ch4}
     vr   -48   {ch0 ch1 ch2}
 }
 # The share clock phi1e climbs left of the OTA, clear of the input pair and the summing nodes.
@@ -631,7 +634,7 @@ set prefer(ch2) {vdd ct rt rc vbp vr cmc vcm resp resn rp1 rp2 rn1 rn2 xp xn ota
 # the resistors reach ch0 from below, so the nets of row 1's sources go on top
 set exact(ch0) {vbnc nd vdd rt rc vr sr vss vbp}
 # the clocks of the nmos switches come from below, on top of ch1, behind a ground track from the bias nets
-set exact(ch1) {d2 g1 vbnc st vbp nd vbn vpc sp cmn sn vr vicm vss phi1e phi1 phi2}
+set exact(ch1) {d2 g1 vbnc st vbp nd vbn vpc sp cmn sn dr vr vicm cmc vss phi1e phi1 phi2}
 # the summing nodes lie between ground and vicm tracks, five tracks from the reset clock
 set exact(ch4) {phi1e xp xn mp mn vss sump sumn vicm rp1 rp2 resp otap cmc otan resn rn1 rn2}
 foreach name {ch0 ch1 ch2 ch3 ch4} {
@@ -654,13 +657,12 @@ foreach r $rows {
 set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
 place bC1 [lindex [bbox bM12] 0] [expr {$ytop + 3.2}]
 place cCvr [expr {[lindex [bbox bC1] 2] + 2.0}] [expr {$ytop + 3.2}]
-set ytop [track_y ch2 [lindex $chanlist(ch2) end]]
 place Ccm [expr {[lindex [bbox cM16] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
 
 # wiring of every device
 wire_cap bC1 ch1
 wire_cap cCvr ch1
-wire_cap Ccm ch2
+wire_cap Ccm ch1
 foreach r $rows {
     lassign $r name left centre right up down
     foreach inst [devices $left $centre $right] {
@@ -688,7 +690,7 @@ lassign [span [devices $left $centre $right]] x1 y1 x2 y2
 tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row1) - 0.7}] ch0 vss right
 
 # row 2 holds three n-wells, for ct, rt and vdd
-foreach {group net} [list bM12 rt $biasp vdd cMT vdd $ctwell ct] {
+foreach {group net} [list bM12 rt $biasp vdd {cMT cMS} vdd $ctwell ct] {
     lassign [span $group] x1 y1 x2 y2
     rect nwell [expr {$x1 - 1.4}] [expr {$y1 - 0.4}] [expr {$x2 + 1.4}] [expr {$top(row2) + 1.2}]
     tie n [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$top(row2) + 0.6}] ch2 $net left
