@@ -401,7 +401,7 @@ res bR3 icm vdd rt
 res bR4 pcg vdd rc
 res cRvr refresh vr vss
 
-# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB load
+# row 1: bias NMOS, load and common-mode devices of the OTA, CMFB loads with XMDR between its mirror partners
 mos bM1  nmos bdiode   g1   g1   vss
 mos bM2  nmos bcore    g1   d2   sr
 mos bM13 nmos bcasc    vbnc vbp  d2  d down s up
@@ -657,7 +657,10 @@ foreach r $rows {
 set ytop [track_y ch1 [lindex $chanlist(ch1) end]]
 place bC1 [lindex [bbox bM12] 0] [expr {$ytop + 3.2}]
 place cCvr [expr {[lindex [bbox bC1] 2] + 2.0}] [expr {$ytop + 3.2}]
-place Ccm [expr {[lindex [bbox cM16] 2] - [wide Ccm]}] [expr {$ytop + 3.2}]
+# Ccm stands on ch1 because from ch2 it would reach the capacitor row. Its right edge follows row 2,
+# so its ground plate stays clear of the xn spine, which the xp side could not match.
+set xright [expr {max([lindex [bbox cM16] 2], [lindex [bbox [lindex $ctwell end]] 2])}]
+place Ccm [expr {$xright - [wide Ccm]}] [expr {$ytop + 3.2}]
 
 # wiring of every device
 wire_cap bC1 ch1
