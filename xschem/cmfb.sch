@@ -23,6 +23,7 @@ C {devices/ipin.sym} -300 420 0 0 {name=p15 lab=phi2}
 C {devices/ipin.sym} -300 450 0 0 {name=p16 lab=phi2b}
 C {devices/ipin.sym} -300 480 0 0 {name=p17 lab=phi1e}
 C {devices/ipin.sym} -300 510 0 0 {name=p18 lab=phi1eb}
+C {devices/ipin.sym} -300 540 0 0 {name=p19 lab=vicm}
 T {control stage: a PMOS pair compares the sensed level with vr, so a supply move leaves the balance} 0 -10 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MT ng=8 m=1 w=64u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l_XMT_d lab=ct}
@@ -61,13 +62,19 @@ C {devices/lab_pin.sym} 1700 130 0 0 {name=l_XMDR2_s lab=vss}
 C {devices/lab_pin.sym} 1700 100 0 0 {name=l_XMDR2_b lab=vss}
 T {takes XMR's current back out of cmn: XMD carries XMS plus the difference of the pair, so the loop gain
 of both halves holds the balance within a few mV over the corners} 1640 145 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MS ng=3 m=1 w=25.8u l=1u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 130 0 0 {name=l_XMS_d lab=cmn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MS ng=3 m=1 w=24.3u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 130 0 0 {name=l_XMS_d lab=msd}
 C {devices/lab_pin.sym} 1980 100 0 1 {name=l_XMS_g lab=vbp}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l_XMS_s lab=vdd}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l_XMS_b lab=vdd}
-T {the controlled load's share at balance, 3.2 bias units; set where the output common mode
-is centred between slow_cold and fast_hot} 1960 145 0 0 0.18 0.18 {}
+T {the controlled load's share at balance, about 3 bias units; set where the output common mode
+of the drawn layout is centred between slow_cold and fast_hot} 1960 145 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 100 0 0 {name=MSC ng=4 m=1 w=18u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2340 130 0 0 {name=l_XMSC_d lab=cmn}
+C {devices/lab_pin.sym} 2300 100 0 1 {name=l_XMSC_g lab=vicm}
+C {devices/lab_pin.sym} 2340 70 0 0 {name=l_XMSC_s lab=msd}
+C {devices/lab_pin.sym} 2340 100 0 0 {name=l_XMSC_b lab=msd}
+T {input pair replica at the pair's density: XMS sees the tail's drain voltage, so its share follows the tail} 2280 145 0 0 0.18 0.18 {}
 T {refresh level, from ground} 0 210 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 320 0 0 {name=MBP ng=1 m=1 w=8u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 350 0 0 {name=l_XMBP_d lab=vr}

@@ -63,4 +63,7 @@ T {phi1e} -135 154 0 0 0.15 0.15 {}
 L 4 -160 180 -140 180 {}
 B 5 -162.5 177.5 -157.5 182.5 {name=phi1eb dir=in}
 T {phi1eb} -135 174 0 0 0.15 0.15 {}
+L 4 160 -120 140 -120 {}
+B 5 157.5 -122.5 162.5 -117.5 {name=vicm dir=in}
+T {vicm} 135 -126 0 1 0.15 0.15 {}
 T {@name} -135 205 0 0 0.2 0.2 {}

@@ -55,6 +55,7 @@ C {devices/lab_pin.sym} 1370 280 0 1 {name=l_Xcmfb_rp2 lab=rp2}
 C {devices/lab_pin.sym} 1370 300 0 1 {name=l_Xcmfb_rn1 lab=rn1}
 C {devices/lab_pin.sym} 1370 320 0 1 {name=l_Xcmfb_rn2 lab=rn2}
 C {devices/lab_pin.sym} 1690 120 0 0 {name=l_Xcmfb_cmn lab=cmn}
+C {devices/lab_pin.sym} 1690 140 0 0 {name=l_Xcmfb_vicm lab=vicm}
 C {devices/lab_pin.sym} 1370 340 0 1 {name=l_Xcmfb_phi1 lab=phi1}
 C {devices/lab_pin.sym} 1370 360 0 1 {name=l_Xcmfb_phi1b lab=phi1b}
 C {devices/lab_pin.sym} 1370 380 0 1 {name=l_Xcmfb_phi2 lab=phi2}
