@@ -5,7 +5,8 @@
 .include ../spice/flash17.sp
 .include lib/stage2_load.sp
 
-* input: six settling cycles at zero, then one level a cycle, stepped early in phi1
+* input: ten cycles at zero from power-up (the source waits 2 us, then holds zero six cycles), then one level
+* a cycle, stepped early in phi1
 vx x 0 pwl(
 + 0 0.0000 519.8n 0.0000 520n 0.0000 1019.8n 0.0000 1020n 0.0000 1519.8n 0.0000 1520n 0.0000
 + 2019.8n 0.0000 2020n 0.0000 2519.8n 0.0000 2520n 0.0000 3019.8n 0.0000 3020n -0.1125
@@ -18,14 +19,14 @@ vx x 0 pwl(
 + 12519.8n 0.0225 12520n 0.0300 13019.8n 0.0300 13020n 0.0375 13519.8n 0.0375 13520n 0.0450
 + 14019.8n 0.0450 14020n 0.0525 14519.8n 0.0525 14520n 0.0600 15019.8n 0.0600 15020n 0.0675
 + 15519.8n 0.0675 15520n 0.0750 16019.8n 0.0750 16020n 0.0825 16519.8n 0.0825 16520n 0.0900
-+ 17019.8n 0.0900 17020n 0.0975 17519.8n 0.0975 17520n 0.1050 18019.8n 0.1050 18020n 0.1125)
++ 17019.8n 0.0900 17020n 0.0975 17519.8n 0.0975 17520n 0.1050 18019.8n 0.1050 18020n 0.1125) td=2u
 .include lib/ra_transfer.inc
 
 .csparam vcm_level = {vcm}
 * A 2 ns step limit at reltol 1e-5 keeps the residues within 0.7 uV of a 0.5 ns run at the same
 * tolerance, in about 55% of its time. The project-wide reltol of 1e-4 leaves them up to 8 uV off.
 .option reltol=1e-5 klu
-.tran 0.5n 18505n 0 2n
+.tran 0.5n 20505n 0 2n uic
 .save v(resp) v(resn)
 
 .control
@@ -40,7 +41,7 @@ let cm_error = 0
 let k = 0
 while k < 31
   let xin[k] = (k - 15)*0.0075
-  let at = (k + 7)*500e-9 + 0.5e-9
+  let at = (k + 11)*500e-9 + 0.5e-9
   let r = 1e3
   meas tran r find out at=$&at
   if r > 100

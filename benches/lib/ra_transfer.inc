@@ -2,33 +2,40 @@
 * sampling switches, Cs, a DAC at mid code, flash17 and the stage-2 load. The including deck drives
 * the differential input v(x) and sets the run.
 
-vdd vdd 0 {vdd}
+* The run starts from power-up with every node at zero (uic): the supply, vcm and the references ramp
+* up over 200 ns, and the phases follow the supply as the clock generator's inverters would give them.
+vdd vdd 0 pwl(0 0 200n {vdd})
 
 * references through their source impedance, decoupled on the bench
-vrefp refp_src 0 {vrefp}
+vrefp refp_src 0 pwl(0 0 200n {vrefp})
 rrefp refp_src vrefp 20
 crefp vrefp 0 1n
-vrefn refn_src 0 {vrefn}
+vrefn refn_src 0 pwl(0 0 200n {vrefn})
 rrefn refn_src vrefn 20
 crefn vrefn 0 1n
-vcm cm_src 0 {vcm}
+vcm cm_src 0 pwl(0 0 200n {vcm})
 rcm cm_src vcm 20
 ccm vcm 0 1n
 
-* phases, 2 MHz: clk rises at 0 and falls at 250 ns of each cycle. The run opens in phi1,
-* so the operating point has the summing nodes at their reset level.
-vphi1 phi1_src 0 pulse({vdd} 0 252n 150p 150p 252.85n 500n)
-vphi1b phi1b_src 0 pulse(0 {vdd} 252n 150p 150p 252.85n 500n)
-vphi1e phi1e_src 0 pulse({vdd} 0 250.5n 150p 150p 254.35n 500n)
-vphi1eb phi1eb_src 0 pulse(0 {vdd} 250.5n 150p 150p 254.35n 500n)
-vphi2 phi2_src 0 pulse(0 {vdd} 258.5n 150p 150p 243.35n 500n)
-vphi2b phi2b_src 0 pulse({vdd} 0 258.5n 150p 150p 243.35n 500n)
+* phases, 2 MHz: clk rises at 0 and falls at 250 ns of each cycle
+vphi1u phi1u 0 pulse(1 0 252n 150p 150p 252.85n 500n)
+vphi1eu phi1eu 0 pulse(1 0 250.5n 150p 150p 254.35n 500n)
+vphi2u phi2u 0 pulse(0 1 258.5n 150p 150p 243.35n 500n)
+vc17u c17u 0 pulse(1 0 258.5n 150p 150p 241.85n 500n)
+bphi1 phi1_src 0 v = v(vdd)*v(phi1u)
+bphi1b phi1b_src 0 v = v(vdd)*(1 - v(phi1u))
+bphi1e phi1e_src 0 v = v(vdd)*v(phi1eu)
+bphi1eb phi1eb_src 0 v = v(vdd)*(1 - v(phi1eu))
+bphi2 phi2_src 0 v = v(vdd)*v(phi2u)
+bphi2b phi2b_src 0 v = v(vdd)*(1 - v(phi2u))
+bc17 c17_src 0 v = v(vdd)*v(c17u)
 rphi1 phi1_src phi1 100
 rphi1b phi1b_src phi1b 100
 rphi1e phi1e_src phi1e 100
 rphi1eb phi1eb_src phi1eb 100
 rphi2 phi2_src phi2 100
 rphi2b phi2b_src phi2b 100
+rc17 c17_src c17 100
 
 binp inp_src 0 v = {vcm} + 0.5*v(x)
 binn inn_src 0 v = {vcm} - 0.5*v(x)
@@ -77,17 +84,12 @@ cwsp sump 0 300f
 cwsn sumn 0 300f
 
 * flash17 on the residue, latching where phi2e falls and reset from phi2 on
-vc17 c17_src 0 pulse({vdd} 0 258.5n 150p 150p 241.85n 500n)
-rc17 c17_src c17 100
 xladder vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_ladder
 xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 flash17
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
 
-* Start with the outputs at vcm, so the operating point leaves the CMFB sense
-* capacitors with their refreshed charge instead of an arbitrary one.
-.ic v(resp)={vcm} v(resn)={vcm}
 
 * supply, temperature and a lone rppd at 1 uA, to show that a run at the trim condition took it
 btemp tempc 0 v = temper
