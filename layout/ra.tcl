@@ -16,7 +16,8 @@ set size(stageq)   {2 0.13 1}   ;# XM16
 set size(cmtail)   {8 1 8}      ;# XMT
 set size(cmpair)   {4 1 4}      ;# XMC, XMR, each drawn as two units
 set size(cmload)   {2 1 6}      ;# XMD, XMDR, XMDR2
-set size(cmshare)  {8.6 1 3}    ;# XMS
+set size(cmshare)  {8.1 1 3}    ;# XMS
+set size(cmcasc)   {4.5 0.5 4}  ;# XMSC
 set size(repp)     {8 1 1}      ;# XMBP
 set size(switchn)  {0.5 0.13 1} ;# XM1, XM3, XM5, XM7, XM9, XM11, XM13, XM15
 set size(switchp)  {1 0.13 1}   ;# XM2, XM4, XM6, XM8, XM10, XM12, XM14, XM16
@@ -420,7 +421,8 @@ mos cMDR nmos cmload   dr   dr   vss
 mos cMDR2 nmos cmload  dr   cmn  vss
 
 # row 2: bias PMOS with the replica bM12 in a well of its own, OTA cascodes and output NMOS,
-# CMFB NMOS switches, tail and control pair, the pair interdigitated in a well tied to ct
+# CMFB NMOS switches, tail and share, the share's cascode cMSC in a well tied to msd, and the control
+# pair interdigitated in a well tied to ct
 set ctwell {}
 foreach {unit part} {C 1 R 1 R 2 C 2} {
     if {$unit eq "C"} {
@@ -438,7 +440,8 @@ mos bM15 pmos bpcg     vpc  vpc  rc   d down s up gdown 1
 mos bM5  pmos bpullup  vss  st   vdd  d down s up polycov 90
 mos cMBP pmos repp     vbp  vr   vdd  d down s up
 mos cMT  pmos cmtail   vbp  ct   vdd  d up s up
-mos cMS  pmos cmshare  vbp  cmn  vdd  d down s up
+mos cMS  pmos cmshare  vbp  msd  vdd  d up s up
+mos cMSC pmos cmcasc   vicm cmn  msd  d down s up gdown 1
 set biasp {bM3 bM4 bM8 bM10 bM15 bM5 cMBP}
 mos M12  nmos nout     xp   otap vss
 mos M7   nmos ncasc    vbnc xp   sp
@@ -556,7 +559,7 @@ set row2p [concat bM12 4.0 $biasp]
 set rows [list \
     [list res {bR1 bR2 bR3 bR4} {cRvr} {} ch0 {}] \
     [list row1 {bM1 bM2 bM13 bM6 bM7 bM9 bM11 bM14 bM16} {M11 M9 M8 M10} {cMD cMDR cMDR2} ch1 ch0] \
-    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {MEN cM5 cM7 cM13 cM15 4.0 cMT cMS 4.0} $ctwell] ch2 ch1] \
+    [list row2 [concat $row2p 4.0 {cM11 cM9 cM3 cM1}] {M12 M7 M16 M6 M13} [concat {MEN cM5 cM7 cM13 cM15 4.0 cMT cMS 4.0 cMSC 4.0} $ctwell] ch2 ch1] \
     [list row3 {cM12 cM10 cM4 cM2} {M14 M4 M1 M5 M15} {MEP cM6 cM8 cM14 cM16} ch3 ch2] \
     [list row4 {R1 MRDa MRP} $pair {MRN MRDb R2} ch4 ch3] \
     [list caps {Crp C1 Csp} {Cfp Cfn} {Csn C2 Crn} {} ch4]]
@@ -692,8 +695,8 @@ lassign [lindex $rows 1] name left centre right
 lassign [span [devices $left $centre $right]] x1 y1 x2 y2
 tie p [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] [expr {$base(row1) - 0.7}] ch0 vss right
 
-# row 2 holds three n-wells, for ct, rt and vdd
-foreach {group net} [list bM12 rt $biasp vdd {cMT cMS} vdd $ctwell ct] {
+# row 2 holds n-wells for ct, msd, rt and vdd
+foreach {group net} [list bM12 rt $biasp vdd {cMT cMS} vdd cMSC msd $ctwell ct] {
     lassign [span $group] x1 y1 x2 y2
     rect nwell [expr {$x1 - 1.4}] [expr {$y1 - 0.4}] [expr {$x2 + 1.4}] [expr {$top(row2) + 1.2}]
     tie n [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] [expr {$top(row2) + 0.6}] ch2 $net left
