@@ -57,13 +57,14 @@ itn 0 otan dc 0 ac 0
 * DC paths standing in for the charge that the phi1 resets leave on Cf and the CMFB capacitors.
 * The summing-node paths feed back with the ratio of their capacitive divider (0.105), so the loop
 * gain is the same above and below their corner (about 200 Hz). The sense node's path moves its charge
-* until the output common mode is vcm, as the refresh does. 100 MOhm holds the operating point against
-* the leakage of the open switches at 105 C.
+* until the sense node lies as far from the refresh level (rp2, held at vr in phi2) as the output common
+* mode from vcm, which is what the refresh imposes. 100 MOhm holds the operating point against the
+* leakage of the open switches at 105 C.
 bsp dcp 0 v = v(x1.vicm) + 0.105*(v(resp) - v(vcm))
 bsn dcn 0 v = v(x1.vicm) + 0.105*(v(resn) - v(vcm))
 rdp dcp sump 1e8
 rdn dcn sumn 1e8
-bcm dcc 0 v = v(x1.cmc) + 0.5*(v(resp) + v(resn)) - v(vcm)
+bcm dcc 0 v = v(x1.rp2) + 0.5*(v(resp) + v(resn)) - v(vcm)
 rdc dcc x1.cmc 1e8
 
 .save v(otap) v(otan) v(resp) v(resn) i(vtp) i(vtn)

@@ -92,7 +92,7 @@ bsp dcp 0 v = v(x1.vicm) + 0.105*(v(resp) - v(vcm))
 bsn dcn 0 v = v(x1.vicm) + 0.105*(v(resn) - v(vcm))
 gdp sump dcp sump dcp 1e-8
 gdn sumn dcn sumn dcn 1e-8
-bcm dcc 0 v = v(x1.cmc) + 0.5*(v(resp) + v(resn)) - v(vcm)
+bcm dcc 0 v = v(x1.rp2) + 0.5*(v(resp) + v(resn)) - v(vcm)
 gdc x1.cmc dcc x1.cmc dcc 1e-8
 
 * rppd noise check: a lone resistor carrying 1 uA

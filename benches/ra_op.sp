@@ -43,13 +43,13 @@ xflash17 vdd 0 resp resn c17 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 ta
 xs2 vdd 0 vcm resp resn phi1 phi1b phi2 phi2b stage2_load
 
 * DC paths for the charge that the phi1 resets leave on Cf and the CMFB capacitors, as in ra_loop:
-* the summing nodes follow their capacitive divider and the sense node moves until the output
-* common mode is vcm.
+* the summing nodes follow their capacitive divider and the sense node keeps the refresh relation
+* (sense node minus rp2 equal to the output common mode minus vcm).
 bsp dcp 0 v = v(x1.vicm) + 0.105*(v(resp) - v(vcm))
 bsn dcn 0 v = v(x1.vicm) + 0.105*(v(resn) - v(vcm))
 rdp dcp sump 1e8
 rdn dcn sumn 1e8
-bcm dcc 0 v = v(x1.cmc) + 0.5*(v(resp) + v(resn)) - v(vcm)
+bcm dcc 0 v = v(x1.rp2) + 0.5*(v(resp) + v(resn)) - v(vcm)
 rdc dcc x1.cmc 1e8
 
 .control
