@@ -109,6 +109,85 @@ Extracted common mode far from vcm
    at tt then 5.1 mV (13 cycles of that circuit in ngspice on the extracted netlist of
    commit c62dbc4); figures at every corner are in the datasheet.
 
+Residue amplifier with margin
+-----------------------------
+
+These notes belong to the second revision of ``ra`` (review findings C1, C2, C3, C5 and
+C10). Figures are from the schematic unless a note says otherwise, from draft netlists
+simulated with ngspice at the five corners in the amplification phase (the circuit of
+``ra_loop``).
+
+Five stacked devices do not fit at 105 C and 1.08 V
+   A first stage of tail, input pair, PMOS cascode, NMOS cascode and load needs the sum
+   of five Vdsat plus five margins. In weak inversion Vdsat is about 0.15 V at 105 C, so
+   the stack needs about 1.0 V with 50 mV margins, and at fast_hot the devices carry
+   1.7 times the typical current, which pushes Vdsat to 0.16 to 0.24 V. The first-stage
+   output level is set by the second stage's Vgs, so the slack cannot be placed freely
+   either. Three ways round it were tried and recorded:
+
+   * Dropping the PMOS cascode (tail, pair, NMOS cascode, load): every margin above
+     20 mV except the loads, but the DC loop gain fell to 44.6 dB at tt and 28.8 dB at
+     fast_hot.
+   * Dropping both cascodes, with 2 um loads: 38 dB at tt.
+   * Dropping the NMOS cascode, with 4 um loads and a 2 um second stage: 40 to 44 dB.
+   * Keeping five devices with the input common mode and the PMOS cascode gate taken
+     from replicas of the tail's and the pair's drain room, through rppd: worst margin
+     about -10 mV. With rhigh, whose negative temperature coefficient makes the unit
+     current times the resistor grow about as fast as Vdsat: 10 mV at slow (PMOS
+     cascode) and 18 mV at fast_hot (NMOS cascode), 50 to 65 mV at the other corners.
+     Doubling every width at the same current gave 13 and 18 mV.
+
+   The last of these is built. The DC loop gain is 53 to 63 dB, the alpha1 drift from
+   the trim condition is within 0.1%, and ``ra_op_margin`` stays open at slow and
+   fast_hot with these figures.
+
+Noise for power
+   Twice the first-stage current and twice the Miller capacitance (1.4 pF) took the
+   input-referred noise from 117 to 155 uV to 93 to 128 uV. A device breakdown of the
+   .noise at fast_hot gave the input pair 61%, the controlled loads 24%, the
+   second-stage load 9% and the stage-2 switches 6%, with 18% flicker. Three times the
+   current and capacitance gave 84 to 113 uV for 0.08 mW more, so two was kept (stage
+   power 0.37 mW at tt, aim 0.4 mW).
+
+Common-mode feedback against a supply step
+   The old CMFB drove its PMOS control device from a sense node held to ground by a
+   1 pF capacitor, so a supply step moved the device's gate-source voltage and the
+   output common mode by twice the step. The control is now a PMOS pair that compares
+   the sense node with a refresh level vr taken from ground (one unit current into
+   rppd). A supply move then leaves the balance alone: ``ra_supply_step`` gives 14 to
+   26 mV against the old 245 mV.
+
+Pair balance away from the refresh level
+   With the pair's current mirrored into the loads, the output common mode sat 15 to
+   33 mV below vcm. The loads' mirror ratio moved with their drain voltage (DIBL at
+   slow_cold, where the loads sit at 0.17 V against the diode's 0.38 V) and the tail
+   lost current through its own drain voltage at fast_hot, so the current the pair had
+   to give at balance moved by up to 16%, and a pair in moderate inversion turns that
+   into tens of millivolts. The pair is now wide (weak inversion), both of its drains
+   see a diode, the load mirror takes the difference of the two halves on top of a
+   fixed share (XMS), so the loop gain at the balance point is four times higher, and
+   the fixed share runs through a cascode on vicm so that it sees the tail's drain
+   voltage. The clocked error is then within about 5 mV over the corners on the
+   schematic. A first version of the difference scheme oscillated, because the
+   common-mode loop gain had risen fourfold: the sense node's capacitor to ground went
+   from 0.73 to 2.9 pF.
+
+Common-mode loop stuck at a rail
+   From an operating point that leaves the sense charge wrong (the old transfer benches
+   started that way), the loop saturates: the loads are off, the output common mode sits
+   at a rail and the pair cannot see it, so only the refresh walks the charge back,
+   about 0.15 of the error a cycle against the 2.9 pF. At slow this took 8 cycles, and
+   the model's transfer, which scored from the fifth cycle, lost its first level (model
+   SNDR 37 dB). The transfer benches now start from power-up with every node at zero and
+   settle ten cycles. ``ra_cm_startup`` shows the start from zero at every corner.
+
+Singular operating point in the phi2 benches
+   The DC paths of ``ra_loop``, ``ra_noise`` and ``ra_op`` moved the sense node until
+   the output common mode was vcm, a current that does not depend on the sense node, so
+   with the new pair the noise bench lost its operating point at slow. The path now
+   keeps the refresh relation (sense node minus vr equal to output common mode minus
+   vcm), which also gives the operating point the CMFB's own balance.
+
 Comparator and ladder
 ---------------------
 
@@ -236,6 +315,13 @@ Outermost flash17 thresholds follow the output common mode
    with the input common mode moved), which is why 50 mV of common-mode error there
    gave wrong codes. The residue amplifier now holds its output common mode within
    about 8 mV (see the CMFB notes).
+
+References still charging after power-up
+   The first power-up run of the whole stage ramped the references with the supply over
+   200 ns, but their 10 Ohm and 100 nF settle with 1 us, so the first samples converted
+   wrong (1.38 LSB6) and the stage seemed to use 1.47 mW, most of it charging the
+   decoupling. The references come from outside the stage, so the benches now have them
+   up before it on their own decoupling, and only the power-up record ramps them.
 
 Model and logic
 ---------------
