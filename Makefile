@@ -12,7 +12,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(SCHEMATICS:.sch=))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision reference powerup supply trim clean
+.PHONY: all setup netlists crossings mismatch plots stage1 test pytest signoff pending times records race timing metastable decision reference powerup supply slowramp trim clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -139,7 +139,11 @@ powerup: setup netlists layout
 supply: setup netlists layout
 	signoff sim $(RECORDS) stage1_supply --corner tt,fast_hot -j 2 --out build/records/supply
 
-records: race timing metastable decision reference powerup supply
+# the common-mode loop's start with a 1 ms supply ramp, at tt
+slowramp: setup netlists layout
+	signoff sim $(RECORDS) ra_cm_startup_slow_ramp --corner tt --out build/records/slowramp
+
+records: race timing metastable decision reference powerup supply slowramp
 	signoff sim $(RECORDS) ra_loop --corner tt,slow --at standin=0
 	signoff sim $(RECORDS) cmp_offset17 --corner tt --samples 30
 
