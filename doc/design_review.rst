@@ -12,8 +12,9 @@ A second reading of the plan later added finding S1. A review of the first landi
 which ran every block on transistors, added findings R11 to R17. Once every row of the
 specification was met, the complete stage was measured again (operating points of ``ra``
 at the corners, the benches and their loads, the model and the logic rebuilt apart, and a
-profile of the sign-off run), which added findings C1 to C9. C1, C2, C3 and C5 belong to
-the next revision of the residue amplifier and stand in ``signoff/pending`` until it lands.
+profile of the sign-off run), which added findings C1 to C10. C1, C2, C3, C5 and C10 are
+taken by the second revision of the residue amplifier, and what it leaves open stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +207,14 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
        rppd) rises from 0.21 V at slow_cold to 0.53 V at fast_hot while the PMOS
        threshold falls, so the DC loop gain drops to 45 dB at fast_hot.
      - serious
-     - An input common mode that tracks the tail and input pair, and every OTA and
-       CMFB device at least 50 mV inside saturation at all five corners (next
-       revision of ``ra``).
-     - ``ra_op``, an operating-point bench of ra in its amplification phase that
-       prints the smallest saturation margin and its device at every corner (comes
-       with that revision). Open in ``signoff/pending``.
+     - The input common mode and the PMOS cascode gate come from replicas of the tail's
+       and the pair's drain room through rhigh, whose temperature coefficient makes the
+       drop follow Vdsat, and the cascode and load devices are wider. Five stacked
+       devices cannot all keep 50 mV at 105 C and 1.08 V, and the four-device stacks
+       tried lose 15 to 30 dB of loop gain (design notes).
+     - ``ra_op`` (project row ``ra_op_margin``, at least 50 mV) at every corner in CI,
+       with ``ra_loop``'s DC loop gain beside it. Met at tt and fast, missed at slow,
+       slow_cold and fast_hot, open in ``signoff/pending`` with the attempts.
    * - C2
      - With the 27 C words the model gives 58.91 dB at fast_hot, against 59.54 dB with
        words estimated there. Over 20 model seeds fast_hot gives 58.84 +- 0.24 dB,
@@ -219,8 +222,9 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
      - serious
      - C1's loop gain, for a gain drift within 0.1%, and the model prints the SNDR
        spread over 20 fixed seeds beside the seed of the row.
-     - ``model`` at every corner with the seed spread (comes with the next revision
-       of ``ra``). Open in ``signoff/pending``.
+     - ``model`` at every corner in CI, printing the mean, worst and spread of the
+       SNDR over 20 fixed seeds and the alpha1 drift. The drift is within 0.1% except
+       at slow_cold (``signoff/pending``).
    * - C3
      - The whole-stage bench starts the common-mode loop with a behavioural current
        source on the CMFB sense node, initial conditions and ``rshunt``. The start-up
@@ -229,11 +233,14 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
      - serious
      - The stage starts by itself from power-up, with a start phase inside the circuit
        if it needs one.
-     - ``ra_cm_startup``: ra with its loads, clocked, every node from zero and the
-       supply ramped, printing the cycles until the output common mode is within
-       5 mV of vcm at every corner, and a recorded clocked power-up of the whole
-       stage at slow_cold and fast_hot (both come with the next revision of ``ra``).
-       Open in ``signoff/pending``.
+     - The whole-stage benches start from power-up with the clock running and no
+       source, initial condition or shunt resistor from the bench. The CMFB compares
+       the sense node with a fixed refresh level, so the refresh restores a quarter of
+       an error each cycle. ``ra_cm_startup`` (project row, at most 10 cycles, 1 us
+       ramp) at every corner in CI, and ``make powerup`` (the whole stage, supply and
+       references ramped over 10 us at slow_cold and fast_hot, every sample from
+       20 us scored) and ``make slowramp`` (1 ms ramp) recorded. The row misses at
+       slow_cold, where the static error is 7.5 mV (``signoff/pending``).
    * - C4
      - The stage-2 stand-in was clocked by ideal pulses pinned at clk + 0.5 ns, the
        phase lines, decoder outputs and comparator outputs that run across the arrays
@@ -254,8 +261,9 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
      - moderate
      - Real switches on the bottom plates, integration from one over the record
        length, and stage 2's kT/C in the model.
-     - ``ra_noise`` and ``model`` at every corner (with the next revision of ``ra``).
-       Open in ``signoff/pending``.
+     - ``ra_noise`` takes the Cs and DAC plates through their phi2 switches, divides
+       by the closed-loop gain it measures and integrates from 2 MHz/4096; ``model``
+       adds stage 2's kT/C. Both at every corner in CI.
    * - C6
      - The benches fed the references through 10 Ohm and 100 nF. Each phi2 takes about
        0.9 pC from each reference, and with 1 kOhm and 100 pF the reference dips 9 mV
@@ -300,3 +308,14 @@ the next revision of the residue amplifier and stand in ``signoff/pending`` unti
        transistor-level accuracy of the residue, and notes the cold threshold shift of
        the outermost comparators.
      - The datasheet (results and comparators).
+   * - C10
+     - A supply step of 10% in 1 us moved the output common mode by about twice the
+       step and for three to four cycles, and five of fourteen samples converted wrong
+       (up to 5.4 LSB6 at tt), because the CMFB held its level as charge that moves
+       with the supply.
+     - serious
+     - The CMFB's control is a PMOS pair that compares the sense node with a refresh
+       level taken from ground, so the balance does not move with the supply.
+     - ``ra_supply_step`` (project row, at most 60 mV) at every corner in CI, and
+       ``make supply``: the whole stage through the step at tt and fast_hot, every
+       sample scored.
