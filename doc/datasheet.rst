@@ -184,13 +184,17 @@ new trim words or reset to dout_valid       115 cycles
 Start-up of the benches
 -----------------------
 
-The CMFB holds its sense node as charge, so no DC operating point sets the output
-common mode. The whole-stage benches take the operating point with every comparator's
-SR latch reset by initial condition, hold phi1 for 2 us while a weak source moves
-charge onto the sense node until the output common mode is vcm, and then start the
-clock. The stage-2 stand-in is reset to vcm in that time, because its reset follows the
-stage's phi1. Two cycles are left unscored. In a chip this is the settling after power-up,
-about five cycles with the refresh capacitors at three times the sense capacitors.
+Every transient starts from power-up with every node at zero. In the whole-stage benches
+the supply ramps over 200 ns, the clock follows the supply and is held high (phi1) for
+1 us, and four cycles are left unscored. The references come from outside the stage and
+are up before it on their own decoupling, because their 10 Ohm and 100 nF settle in about
+5 us. No source, initial condition or shunt resistor from the bench helps the stage: the
+bias starts itself, and the common-mode loop starts from whatever charge power-up leaves
+on its sense node. The block benches of the residue amplifier do the same with a 200 ns
+ramp and ten settling cycles. The benches held in phi2 (``ra_loop``, ``ra_noise``,
+``ra_op``) need a DC operating point, so their sense node is held by a 100 MOhm path to
+the level that the refresh imposes (sense node minus vr equal to output common mode minus
+vcm).
 
 Results
 -------
@@ -506,7 +510,12 @@ Layout of the residue amplifier
 ``layout/ra.tcl`` draws ``ra`` (OTA, CMFB, bias, summing-node and output resets, the
 two Cf and the CMFB capacitors) with the kit's Magic device generators, and places and
 wires them by hand in five device rows with metal3 channels between them. The input
-pair is a common centroid (ABBAABBA) between dummies in its own n-well. The load,
+pair is a common centroid (ABBAABBA) between dummies in its own n-well. The CMFB pair
+(XMC and XMR) is interdigitated in a well tied to its common source, with XMD and its
+match XMDR side by side, and the replica devices of the bias (XM12 and the share
+cascode XMSC) sit in wells of their own tied to their sources. The rhigh resistors of
+the bias are drawn by Magic without their nSD and EXTBlock layers, which
+``layout/extblock.py`` adds in KLayout. The load,
 mirror and cascode pairs, the two Cf, the Miller capacitors and the CMFB capacitors and
 switches are mirrored about the differential axis. The summing-node tracks lie between
 the vss and vicm tracks, five tracks from phi1e. The nmos switches of the CMFB and the
@@ -515,13 +524,13 @@ behind a ground track, so that no clock stub rises beside a refresh or sense nod
 sense node's track lies between otap and otan.
 
 =================================  ==========================================
-figure                             value (``signoff run signoff/ra.toml``)
+figure                             value (``signoff run signoff/ra.toml``, CI of e2f9eb4)
 =================================  ==========================================
-size                               157.4 x 120.7 um (19003 um2)
+size                               230.9 x 132.4 um (30573 um2)
 DRC, KLayout deck of the kit       0 errors
-LVS against the xschem netlist     match, 86 devices
-wiring capacitance                 824 fF
-summing nodes                      about 51 fF each, 22 fF of it between them
+LVS against the xschem netlist     match, 95 devices
+wiring capacitance                 1511 fF
+summing nodes                      about 60 fF each, 23 fF of it between them
 =================================  ==========================================
 
 Extracted, ``ra`` keeps its phase margins, its linearity and its output common mode

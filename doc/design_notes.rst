@@ -323,6 +323,26 @@ References still charging after power-up
    decoupling. The references come from outside the stage, so the benches now have them
    up before it on their own decoupling, and only the power-up record ramps them.
 
+Conversion at tt decided by a few microvolts
+   With the second residue amplifier the whole stage gives 0.766 LSB6 at tt against the
+   0.75 row. The samples at -+529.7 mV leave a residue of 273.95 mV, 11.45 mV above
+   the nominal flash17 threshold of 262.5 mV, and the comparator trips right there: with
+   the output common mode 7 mV above vcm (the pair CMFB on commit 6789f10, before
+   its share cascode) the same residue gave the upper code and 0.574 LSB6, and the first
+   amplifier passed with 274.91 mV. Two effects meet at that sample. The residue at the
+   extreme DAC codes is about 1% below the model (about 3 mV at the output, with the sign
+   of the DAC code, in both amplifiers), and the flash17 threshold at 262.5 mV sits about
+   4% high in the whole stage (about 20 mV high in the transfer bench). Neither is fixed,
+   and the row stands in ``signoff/pending``.
+
+Agreement at slow_cold with the replica input common mode
+   The clean-clone run of commit e2f9eb4 gave 0.111% of agreement at slow_cold against
+   the 0.1% row, with a sampling lag of 1487 ps against 459 ps for the first amplifier.
+   The summing nodes now reset to the replica input common mode, 0.47 V at slow_cold
+   instead of 0.21 V, so the NMOS reset switches have 0.26 V less gate drive at -40 C and
+   1.08 V, and the top plates follow the input through a larger resistance. Not fixed:
+   wider reset switches or a PMOS half would restore the drive.
+
 Model and logic
 ---------------
 
