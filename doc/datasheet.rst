@@ -201,96 +201,121 @@ Results
 
 .. |sim| replace:: ``signoff sim signoff/viepipe.toml``
 
-Whole stage, ``stage1`` bench (12 normal cycles of a -1 dBFS sine at 5/12 of the
-sample rate, then 4 calibration cycles with S = -3, -1, +1, +3). Rows marked X have the
-extracted ``ra`` and come from the clean-clone ``.ci/run`` of commit d2682a4, with wire
-estimates on the phase lines, decoder outputs and comparator outputs that run across the
-arrays (0.2 fF/um, from the drawn ``ra``'s extracted tracks) and the stage-2 stand-in
-clocked by the stage's own phi2e and phi1. Rows marked S have the schematic of ``ra``
-and come from the clean-clone ``.ci/run`` of commit 9edd28a, before those loads
-(``signoff run signoff/viepipe.toml``, when that configuration used the schematic). The
-other cells are schematics with estimated wire loads in both.
+Whole stage, ``stage1`` bench (from power-up, four unscored cycles, 12 normal cycles of
+a -1 dBFS sine at 5/12 of the sample rate, then 4 calibration cycles with S = -3, -1,
++1, +3), with the extracted ``ra`` (second revision), from the clean-clone ``.ci/run``
+of commit b9c4e40. The other cells are schematics with estimated wire loads, including
+those of the nets that run across the arrays (0.2 fF/um, from the drawn ``ra``'s
+extracted tracks), and the stage-2 stand-in is clocked by the stage's own phi2e and
+phi1.
 
 =================================  =====  =====  =========  =====  ========  =================
 figure                             tt     slow   slow_cold  fast   fast_hot  row              
 =================================  =====  =====  =========  =====  ========  =================
-conversion error, worst (LSB6) S   0.568  0.769  0.769      0.534  0.765     <= 0.75 (tt), 1.0
-conversion error, worst (LSB6) X   0.574  0.771  0.772      0.532  0.766     <= 0.75 (tt), 1.0
-conversion error, normal cycles S  0.568  0.769  0.769      0.534  0.765                      
-conversion error, normal cycles X  0.574  0.771  0.772      0.532  0.766                      
-conversion error, calibration S    0.000  0.000  0.000      0.000  0.000                      
-conversion error, calibration X    0.000  0.000  0.000      0.000  0.000                      
-conversion error, rms (LSB6) S     0.334  0.467  0.492      0.322  0.454                      
-conversion error, rms (LSB6) X     0.337  0.474  0.494      0.321  0.459                      
-power, supply and references S     0.236  0.234  0.132      0.238  0.324     <= 0.8 mW (tt)   
-power, supply and references X     0.240  0.237  0.135      0.242  0.327     <= 0.8 mW (tt)   
+conversion error, worst (LSB6)     0.766  0.772  0.772      0.763  0.575     <= 0.75 (tt), 1.0
+conversion error, calibration      0.000  0.000  0.000      0.000  0.000                      
+conversion error, rms (LSB6)       0.460  0.405  0.494      0.336  0.346                      
+power, supply and references (mW)  0.367  0.377  0.201      0.365  0.521     <= 0.8 mW (tt)   
 =================================  =====  =====  =========  =====  ========  =================
 
 LSB6 is the back-end step referred to the input, delta/8 = 18.75 mV, and ideal
 quantisation gives 0.5. A residue gain error of 2% moves the conversion error by less
 than a step, so on transistors only the agreement row guards the residue's accuracy.
-The outer flash17 thresholds move with the difference between
-the residue's common mode and the ladder's, by more than 2 mV for each millivolt at
-fast_hot (``cmp_offset17`` with its input common mode moved by 20 mV), so the
-conversion error is most sensitive to the CMFB.
 
-With the first drawn version of ``ra`` the whole stage missed the conversion rows
-(1.047 LSB6 at tt and 1.046 at fast_hot, |sim| ``stage1 --corner tt,fast_hot`` on
-commit 1f084ca): its output common mode was about 30 mV above vcm, and one flash17 code
-came out wrong on a sample whose residue lay midway between two thresholds. The layout
-was mended (see `Layout of the residue amplifier`_); the X rows above are the mended
-one. With the old loads, on commit 25f3302, the mended layout gave 0.572, 0.771, 0.771,
-0.533 and 0.766 LSB6 and 0.236 mW at tt, so the wire estimates of the arrays moved the
-conversion by at most 0.002 LSB6 and added about 4 uW.
+The row at tt is missed by 0.016 LSB6 (``signoff/pending``). Its worst samples, at
+-+529.7 mV, leave a residue of 273.95 mV, 11.45 mV above the nominal flash17 threshold,
+and the comparator trips there to a few microvolts. With the first pair CMFB, whose
+output common mode sat 7 mV higher, the same residue gave the upper code and 0.574
+LSB6; the first amplifier passed with a residue of 274.91 mV. The residue at the extreme
+DAC codes is about 1% below the model in both amplifiers, and the flash17 thresholds at
+the range edge sit about 4% above nominal in the whole stage. The outer flash17
+thresholds also move with the difference between the residue's common mode and the
+ladder's, by more than 2 mV for each millivolt at fast_hot (``cmp_offset17`` with its
+input common mode moved by 20 mV).
 
-Residue amplifier at every corner. Schematic figures (S) come from the same CI run of
-commit 9edd28a, except the noise, which that run left out because no row used
-``ra_noise`` then (it comes from |sim| ``ra_noise`` on commit 799e622). Extracted
-figures (X) are of the mended layout and come from the clean-clone ``.ci/run`` of commit
-d2682a4, with the real flash17 on ``ra`` in the start-up bench and the wire estimates of
-the comparators. The gain drift there is the model bench's alpha1 drift from the same
-run, because ``ra_linearity`` now runs the corner alone.
+The whole stage was also run with the schematic of the second ``ra`` at tt, before the
+share cascode of its common-mode feedback (|sim| ``stage1 --corner tt --schematic`` on
+the schematics of commit 4e0933c): 0.765 LSB6, 0.368 mW and 0.034% of agreement.
 
-===================================  ======  ======  =========  ======  ========  =============
-figure (S schematic, X extracted)    tt      slow    slow_cold  fast    fast_hot  row (target) 
-===================================  ======  ======  =========  ======  ========  =============
-phase margin, differential (deg) S   78.0    78.5    81.3       78.1    75.8      >= 60        
-phase margin, differential (deg) X   76.4    76.9    80.0       76.5    74.1                   
-phase margin, common mode (deg) S    67.0    69.6    70.1       66.4    67.4      >= 60        
-phase margin, common mode (deg) X    66.8    69.7    70.3       66.4    68.0                   
-loop crossover (MHz) S               10.0    8.3     6.8        11.6    12.2                   
-loop crossover (MHz) X               9.8     8.1     6.6        11.3    11.9                   
-DC loop gain (dB) S                  58.7    56.0    58.1       58.4    45.5      (55)         
-DC loop gain (dB) X                  57.6    55.2    57.0       57.4    45.5                   
-start-up, 1 us ramp (us) S           0.14    0.38    0.14       0.00    0.06      <= 10        
-start-up, 1 us ramp (us) X           0.15    0.47    0.26       0.00    0.04                   
-start-up, 1 ms ramp (us) S           0.00    0.00    0.00       0.00    0.00      <= 10        
-start-up, 1 ms ramp (us) X           0.00    0.00    0.00       0.00    0.00                   
-bias current (uA) S                  4.73    5.65    2.67       4.09    7.98      >= 1         
-bias current (uA) X                  4.73    5.65    2.67       4.09    7.98                   
-departure from the fit (uV) S        0.1     5.5     19.5       1.7     5.0       <= 600 (100) 
-departure from the fit (uV) X        0.9     11.3    16.0       1.0     6.7                    
-closed-loop gain S                   4.0036  4.0029  4.0107     4.0012  3.9879                 
-closed-loop gain X                   3.9911  3.9914  3.9984     3.9876  3.9739
-gain drift from 27 C, 1.2 V (%) S    +0.000  -0.037  +0.158     -0.023  -0.355    (0.1)        
-gain drift from 27 C, 1.2 V (%) X    +0.000  -0.019  +0.159     -0.018  -0.357
-output CM error, end of phi2 (mV) S  2.9     7.4     3.3        7.6     5.8       (5)          
-output CM error, end of phi2 (mV) X  5.8     5.3     1.6        13.1    3.1                    
-noise, input-referred (uV rms) S     136     146     117        127     155       (90 at 105 C)
-noise, input-referred (uV rms) X     135     145     117        127     155                    
-===================================  ======  ======  =========  ======  ========  =============
+Records of the whole stage with the second ``ra`` extracted (``benches/records.toml``,
+commit 2b46f70, the same stage and cells as the CI run):
+
+==========================================================  =================  ============
+record                                                      conversion (LSB6)  row
+==========================================================  =================  ============
+power-up: supply and references ramped from zero over       0.772 slow_cold,   <= 1.0
+10 us, clock and sine running, every sample from 20 us      0.575 fast_hot
+(``make powerup``, 8 samples)
+supply stepped down by 10% over 1 us and back 3 us later    0.766 tt,          <= 1.0
+while the stage converts (``make supply``, 16 samples)      0.767 fast_hot
+==========================================================  =================  ============
+
+Through the supply step the output common mode at the phi2e falls stays within 18 mV of
+its level before the step at tt and 16 mV at fast_hot; the first amplifier moved it by
+about twice the step and converted five of fourteen samples wrong (review finding C10).
+
+Residue amplifier (second revision) at every corner. Extracted figures (X) come from the
+clean-clone ``.ci/run`` of commit b9c4e40, schematic figures (S) from |sim|
+``ra_loop ra_startup ra_linearity ra_noise ra_op ra_cm_startup ra_supply_step --schematic``
+at the five corners on the same sources (commit b9c4e40; ``ra_startup`` again on its
+own, after a first try timed out on a loaded machine). The gain drift is the model
+bench's (`Model, calibration and agreement`_). The fixed share of the CMFB was centred
+for the drawn layout, so on the schematic the output common mode sits 3 to 11 mV below
+vcm and ``ra_cm_startup`` has a figure only at fast_hot.
+
+=====================================  ======  ======  =========  ======  ========  =============
+figure (S schematic, X extracted)      tt      slow    slow_cold  fast    fast_hot  row (target)
+=====================================  ======  ======  =========  ======  ========  =============
+phase margin, differential (deg) S     83.4    83.4    87.3       83.3    80.4      >= 60
+phase margin, differential (deg) X     80.9    81.0    85.1       80.7    77.7
+phase margin, common mode (deg) S      83.4    85.0    90.3       81.4    77.7      >= 60
+phase margin, common mode (deg) X      74.8    76.2    79.5       73.3    68.7
+loop crossover (MHz) S                 10.3    8.4     7.2        12.4    12.9
+loop crossover (MHz) X                 10.0    8.2     7.1        12.1    12.5
+DC loop gain (dB) S                    60.2    54.4    63.0       63.2    53.2      (55)
+DC loop gain (dB) X                    60.3    54.4    63.1       63.4    53.5
+start-up, 1 us ramp (us) S             0.74    1.41    0.72       0.35    1.20      <= 10
+start-up, 1 us ramp (us) X             0.69    1.43    0.69       0.27    1.02
+start-up, 1 ms ramp (us) S             0.00    0.00    0.00       0.00    0.00      <= 10
+start-up, 1 ms ramp (us) X             0.00    0.00    0.00       0.00    0.00
+bias current (uA) S                    4.63    5.45    2.72       4.02    7.46      >= 1
+bias current (uA) X                    4.63    5.45    2.72       4.02    7.46
+departure from the fit (uV) S          0.3     25.4    121.0      0.0     1.6       <= 600 (100)
+departure from the fit (uV) X          3.4     45.3    124.8      0.8     3.5
+closed-loop gain S                     4.0044  4.0013  4.0107     4.0046  3.9993
+closed-loop gain X                     3.9943  3.9922  4.0041     3.9934  3.9882
+output CM error, end of phi2 (mV) S    7.8     5.3     10.5       9.2     4.1       (5)
+output CM error, end of phi2 (mV) X    2.8     3.7     4.8        4.2     3.3
+noise, input-referred (uV rms) S       108     118     95         100     129       (90 at 105 C)
+noise, input-referred (uV rms) X       107     117     94         99      128
+smallest saturation margin (mV) S      64.4    9.5     49.4       53.0    17.8      >= 50
+smallest saturation margin (mV) X      63.5    9.5     49.2       53.0    17.8
+CM start-up, 1 us ramp (cycles) S      none    none    none       none    6         <= 10
+CM start-up, 1 us ramp (cycles) X      5       7       none       4       6
+CM error, end of that run (mV) S       -7.2    -5.5    -10.6      -8.7    -3.2
+CM error, end of that run (mV) X       -1.5    -2.5    -7.5       -3.9    1.9
+CM error, supply step (mV) S           15.5    15.3    22.2       17.3    10.2      <= 60
+CM error, supply step (mV) X           15.2    14.3    26.0       16.7    11.8
+=====================================  ======  ======  =========  ======  ========  =============
 
 The loop gain of the CMFB is taken in phi2, where the refresh capacitors are
 disconnected from the sense node. The start-up time of 0 means that the bias current
 was already within 5% of its final value when the supply reached 90%. The noise is an
-estimate from ``.noise`` of ``ra`` held in phi2 with its capacitors and loads,
-integrated and referred to the stage input, because ngspice has no periodic noise
-analysis.
+estimate from ``.noise`` of ``ra`` held in phi2 with the Cs and DAC plates through their
+switches, integrated from one over the model's record length (488 Hz) and referred to
+the stage input with the closed-loop gain measured in the same run, because ngspice has
+no periodic noise analysis. The saturation margin is the smallest Vds - Vdsat of the OTA
+and CMFB devices other than switches, at zero residue in phi2; ``ra_op`` names the
+device (the PMOS cascode at slow, the input pair at slow_cold, the NMOS cascode at
+fast_hot). The extracted layout loses 6 to 10 degrees of common-mode margin against
+the schematic, mostly through the capacitance of the outputs, the refresh nodes and
+the sense node.
 
-The plan's targets that are missed are in ``signoff/pending``: noise (90 uV at 105 C,
-traded against power in the design notes), gain drift (0.1%; -0.357% at fast_hot) and
-the common-mode error (5 mV; 13.1 mV extracted at fast, where the whole stage still
-converts with 0.532 LSB6).
+The missed targets and project rows are in ``signoff/pending``: the saturation margin
+at slow, slow_cold and fast_hot, the common-mode start at slow_cold (the loop starts in
+about 6 cycles but settles 7.5 mV below vcm), the noise (90 uV at 105 C), the gain drift
+at slow_cold and the departure from the fit at slow_cold (0.125 mV against a 0.1 mV
+target).
 
 .. image:: residue_transfer.png
    :alt: residue transfer of ra at tt and its departure from the gain-plus-cubic fit,
@@ -299,11 +324,10 @@ converts with 0.532 LSB6).
 .. image:: loop_gain.png
    :alt: differential and common-mode loop gain of ra at tt, schematic and extracted
 
-The plots are drawn by ``doc/plots.py``. The schematic curves come from |sim|
-``ra_linearity`` and ``ra_loop`` at tt on the schematic of ``ra``, run in the session
-of commit 9edd28a on the schematic sources as they still are (unchanged since commit
-f419479); the extracted ones from |sim| ``ra_linearity --corner tt`` and ``signoff run
-signoff/ra.toml`` on commit c62dbc4. ``make plots`` draws them and the layout picture again.
+The plots are drawn by ``doc/plots.py`` with ``make plots``, run on the sources of
+commit b9c4e40: |sim| ``ra_linearity`` and ``ra_loop`` at tt on the schematic of ``ra``
+and on its extracted netlist, and the model at tt and fast_hot on the extracted ``ra``.
+``make plots`` draws them and the layout picture again.
 
 Comparators, schematic with the kit's mismatch models:
 
@@ -344,37 +368,42 @@ Model, calibration and agreement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's figures come from the ``model`` bench in the clean-clone ``.ci/run`` of commit
-d2682a4, with ``ra`` extracted and the other cells' capacitors from their
+b9c4e40, with ``ra`` extracted and the other cells' capacitors from their
 schematics (`Model`_ says what it contains). SNDR is taken with the trim words of the
 corner's process from ``make trim`` (`Trim procedure`_) and again with the correction
-off. The noise figures are estimates from ``.noise`` and from the netlist's capacitors.
+off, with the locked seed and over 20 further fixed seeds. The noise figures are
+estimates from ``.noise`` and from the netlist's capacitors, stage 2's own kT/C on its
+0.75 pF included.
 
 =========================================  =======  =======  =========  =======  ========  ==================
 figure (model)                             tt       slow     slow_cold  fast     fast_hot  row (target)
 =========================================  =======  =======  =========  =======  ========  ==================
-SNDR after trim (dB)                       59.78    59.62    59.84      59.93    58.91     >= 58 (stretch 60)
-SNDR with the correction off (dB)          59.32    59.20    59.95      59.10    57.11     printed
-calibration error at x = +-delta/2 (LSB)   0.054    0.054    0.054      0.054    0.054     <= 0.1
-fifth-order bias, predicted (LSB)          0.0000   -0.0002  -0.0002    -0.0001  -0.0001
-alpha1 drift from 27 C, 1.2 V (%)          0        -0.019   +0.159     -0.018   -0.357    (0.1)
-alpha3 drift (steps per unit cubed)        0        +0.008   -0.269     0.000    -0.131
+SNDR after trim (dB)                       59.98    59.83    59.31      60.10    59.81     >= 58 (stretch 60)
+SNDR over 20 seeds, mean (dB)              60.12    60.02    59.25      60.18    59.96
+SNDR over 20 seeds, worst (dB)             59.99    59.89    58.93      60.06    59.83
+SNDR over 20 seeds, standard deviation     0.082    0.078    0.131      0.074    0.082
+SNDR with the correction off (dB)          59.78    59.55    59.98      59.86    59.02     printed
+calibration error at x = +-delta/2 (LSB)   0.055    0.055    0.055      0.054    0.054     <= 0.1
+fifth-order bias, predicted (LSB)          0.0000   0.0000   0.0000     0.0000   0.0000
+alpha1 drift from 27 C, 1.2 V (%)          0        -0.071   +0.333     +0.033   -0.096    (0.1)
+alpha3 drift (steps per unit cubed)        0        +0.026   -0.243     +0.001   -0.024
 bench's own trim words against the table   equal    equal    equal      equal    equal
-amplifier noise, input-referred (uV)       135.5    145.4    116.8      126.8    154.7     (90 at 105 C)
-kT/C noise, input-referred (uV)            96.7     108.6    85.3       85.3     108.6     (108 at 105 C)
-total noise, input-referred (uV)           166.5    181.5    144.6      152.8    189.0
+amplifier noise, input-referred (uV)       107.0    117.3    93.7       98.9     127.8     (90 at 105 C)
+kT/C noise, input-referred (uV)            96.8     108.6    85.3       85.3     108.6     (108 at 105 C)
+stage 2's kT/C, input-referred (uV)        26.3     29.6     23.1       23.2     29.6      (29 at 105 C)
+total noise, input-referred (uV)           146.7    162.6    128.8      132.6    170.3
 =========================================  =======  =======  =========  =======  ========  ==================
 
-The calibration error (0.054 LSB) comes mostly from the mismatch of the six sequence
-units, which the estimator takes for gain: the words of tt are 2041.72 steps per unit
-against 2043.47 from the least-squares fit of the transistor transfer. The correction
-matters most at fast_hot, where the loop gain is lowest (1.8 dB of SNDR). At slow_cold
-the closed-loop gain drifts up by 0.16% from the trim condition and the words of ss
-leave a slightly larger gain error than the nominal words, so the trimmed SNDR is
-0.11 dB below the untrimmed one there. The stretch of 60 dB is missed at every corner.
-The amplifier noise (117 to 155 uV) is well above the plan's budget everywhere (see the
-design notes, Noise against power), and at fast_hot the gain drift after the 27 C trim
-(-0.36%, from a DC loop gain of 45.5 dB) costs about as much as all the noise together,
-so noise alone does not hold the stretch back there (review findings C1 and C2).
+The calibration error (0.055 LSB) comes mostly from the mismatch of the six sequence
+units, which the estimator takes for gain. The second amplifier's loop gain of 53 to
+63 dB holds the alpha1 drift within 0.1% from the trim condition at every corner but
+slow_cold, where the closed-loop gain is 0.33% above its value at 27 C and 1.2 V. The
+cause there lies outside the loop gain and is not found yet (``signoff/pending``); it
+makes the trimmed SNDR 0.67 dB lower than the untrimmed one at slow_cold, so at that
+corner the gain drift, not the noise, holds the stretch back. At fast_hot the trimmed
+SNDR is 0.8 dB above the untrimmed one and the noise (128 uV) sets the figure. The
+stretch of 60 dB is met at fast only. With the locked seed below most of the 20 others,
+the seed spread says more about where the design lies than the locked figure.
 
 .. image:: correction.png
    :alt: error of the corrected residue against the amplifier input, tt and fast_hot,
@@ -396,9 +425,13 @@ input-referred, as a share of full scale):
 =============================  ======  ======  =========  ======  ========  ======
 figure                         tt      slow    slow_cold  fast    fast_hot  row
 =============================  ======  ======  =========  ======  ========  ======
-model against transistors (%)  0.0329  0.0622  0.0595     0.0089  0.0194    <= 0.1
-sampling lag (ps)              478     1302    583        331     877
+model against transistors (%)  0.0373  0.0729  0.1108     0.0158  0.0211    <= 0.1
+sampling lag (ps)              725     902     1487       736     644
 =============================  ======  ======  =========  ======  ========  ======
+
+The row is missed at slow_cold, where the sampling lag has grown from 583 to 1487 ps:
+the summing nodes now reset to the replica input common mode, 0.47 V there instead of
+0.21 V, so their NMOS reset switches have less gate drive (``signoff/pending``).
 
 After the stage, the bench simulates the transfer of ``ra`` at the same corner (the
 model bench's 13-level deck) and fits it to fifth order. The model, with offsets,
@@ -412,8 +445,7 @@ missed at fast_hot (see the design notes). A lag fitted to the residues themselv
 be 15 to 20% longer again, whose cause was not found, so the figures above carry that
 part.
 
-Correction logic (`Correction logic`_), from the clean-clone ``.ci/run`` of commit d2682a4
-(the flow took 6.7 minutes on four threads, 13.8 core-minutes):
+Correction logic (`Correction logic`_), from the clean-clone ``.ci/run`` of commit b9c4e40:
 
 ====================================  ===================  ===========
 figure                                value                row
@@ -645,22 +677,21 @@ R7 and C7, run time (``make timing`` and ``make test``)
    redesign. ``make test`` prints the wall and CPU minutes of every bench and corner of a
    ``signoff run`` after it (``make times``). The clean-clone run of commit fde0574 took
    84 minutes and about 600 core-minutes, with a separate agreement bench. The
-   clean-clone run of commit d2682a4, with the stage simulated once a corner, took 29.3
-   minutes on 8 cores and 175.5 core-minutes in all (user plus system, from the shell of
-   ``.ci/run``). Its bench runs, in CPU minutes: ``stage1`` 13.8 (tt), 13.8 (slow), 15.2
-   (slow_cold), 14.8 (fast) and 13.6 (fast_hot), each with the transfer of ``ra``;
-   ``ra_linearity`` 4.4 to 5.0 a corner; the model 2.5 at tt and 4.6 to 5.2 elsewhere; the
-   logic flow 13.8 (6.7 minutes of wall time on four threads); ``ra_startup`` 0.1 to 1.7;
-   the 30 offset samples 0.3 to 0.4 each; the planted faults 23.0, nearly all the model
-   bench rerun under the sample-capacitor fault. Sign-off starts the benches in the order
-   of the rows, so the logic flow starts after about 14 minutes and sets the end of the
-   rows; on two threads it took 9.1 minutes and the whole run 31.3 to 32.2 minutes
-   (commits 0cc467a and c78d8b2, the same figures). A later clean-clone run of the same
-   code (commit fe02045, documents only) took 33.6 minutes and 200.2 core-minutes, with
-   every bench about 13% slower in CPU time for the same work, so the host's speed moves
-   the run by a few minutes around the 30-minute aim. The wall time of each
-   single-threaded bench was within 0.1 minutes of its CPU time, and every time-out is
-   at least twice the bench's time.
+   clean-clone run of commit d2682a4, with the stage simulated once a corner and the
+   first amplifier, took 29.3 minutes on 8 cores and 175.5 core-minutes in all; the
+   same code on a slower host (commit fe02045) took 33.6 minutes and 200.2
+   core-minutes. The clean-clone run of commit b9c4e40, with the second amplifier,
+   every transient started from power-up and the benches ``ra_op``,
+   ``ra_cm_startup`` and ``ra_supply_step`` added, took 54.0 minutes and about 329
+   core-minutes (user 327.5 plus system 1.7, from the shell of ``.ci/run``), so both
+   aims are missed and stand in the open items. Its bench runs, in CPU minutes:
+   ``stage1`` 20.4 to 22.5 a corner, each with the transfer of ``ra`` and its 10
+   settling cycles; ``ra_linearity`` 8.6 to 10.1 (41 cycles from power-up); the model
+   5.8 at tt and 11.1 to 12.2 elsewhere; the logic flow 16.5 (9.8 minutes of wall
+   time); the planted sample-capacitor fault 49.6, nearly all the model bench rerun;
+   ``ra_cm_startup`` 1.8 to 2.4; ``ra_supply_step`` 2.5 to 3.7; ``ra_startup`` 2.0 to
+   2.2. The wall time of each single-threaded bench was within 0.1 minutes of its CPU
+   time, and every time-out is at least twice the bench's time.
 
 R8, undecided flash9 comparator (``make decision``, ``make metastable``)
    At slow_cold one comparator decides 1 mV of overdrive in 3.42 ns and 10 uV in

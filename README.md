@@ -14,55 +14,61 @@ Every analog block is on transistors: xschem schematics of the kit's devices wit
 
 ## Results
 
-Every figure in the tables comes from the clean-clone run of `.ci/run` on commit d2682a4: `signoff run signoff/viepipe.toml` and `signoff run signoff/ra.toml`, both `SIGNOFF PASS` with all four planted faults caught. `ra` is simulated from its extracted netlist and the other cells from their schematics with estimated wire loads, including those of the nets that run across the arrays. The other records come from these runs:
+Every figure in the tables comes from the clean-clone run of `.ci/run` on commit b9c4e40: `signoff run signoff/ra.toml` (`SIGNOFF PASS`, DRC, LVS and both of its planted faults) and `signoff run signoff/viepipe.toml`, which ends `SIGNOFF OPEN` because every row it misses stands in `signoff/pending`. `ra` is the second revision of the residue amplifier (review findings C1, C2, C3, C5 and C10), simulated from its extracted netlist; the other cells are schematics with estimated wire loads. Every transient starts from power-up with every node at zero. The other records come from these runs:
 
 | run | commit | what it gave |
 |---|---|---|
-| clean-clone `.ci/run` | d2682a4 | every row at the five corners; 29.3 minutes on 8 cores and 175.5 core-minutes in all (user plus system), each bench's wall and CPU minutes from `make times` |
-| clean-clone `.ci/run` | 0cc467a, c78d8b2 | the same figures to the last digit, in 32.2 and 31.3 minutes with the logic flow on two threads |
-| clean-clone `.ci/run` | fe02045 (documents only after d2682a4) | the same figures to the last digit, in 33.6 minutes and 200.2 core-minutes: every bench took about 13% more CPU for the same work, so the 30-minute aim is not held on every run (`signoff/pending`) |
-| `make reference` (`stage1_reference` at tt) | 8e699c8, 32180f1 (the same stage deck and cells) | the references' largest source resistance and their decoupling (datasheet, Ports) |
-| `make trim` | 75bbb8e | the trim words in `doc/trim_words.csv` |
-| `make stage1` from a fresh clone, empty home folder | 32180f1 | the main job at tt: 0.5741 LSB6, 0.2396 mW, agreement 0.0329 % |
-| clean-clone `.ci/run` | 9edd28a | the schematic figures of `ra` in the datasheet, before the wire estimates of the arrays |
-| `make crossings`, `make mismatch` | c62dbc4 | crossings and mismatch records in the datasheet, before the wire estimates of the arrays |
+| clean-clone `.ci/run` | b9c4e40 | every row at the five corners; run time and each bench's CPU minutes from `make times` (datasheet, Results) |
+| clean-clone `.ci/run`, stopped after its spec phase | e2f9eb4 (open items and documents only before b9c4e40) | the same figures; it showed the agreement at slow_cold, which was then listed as open |
+| `make powerup` | 2b46f70 | the whole stage from a 10 us supply and reference ramp, every sample from 20 us: 0.772 LSB6 at slow_cold, 0.575 at fast_hot |
+| `make supply` | 2b46f70 | the whole stage through a 10% supply step down and back, each over 1 us: 0.766 LSB6 at tt and 0.767 at fast_hot, output common mode within 18 mV of its level before the step |
+| `make trim` | c4faba7 | the trim words in `doc/trim_words.csv` |
+| `make reference` (`stage1_reference` at tt) | 8e699c8, 32180f1 | the references' largest source resistance and their decoupling, with the first amplifier (datasheet, Ports) |
+| `make crossings`, `make mismatch` | c62dbc4 | crossings and mismatch records of the first amplifier (datasheet) |
 
 | specification row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | extracted ra | 0.5741 |  |  |  |  |
-| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | extracted ra | 0.5741 | 0.7714 | 0.7715 | 0.5315 | 0.7663 |
-| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | extracted ra | 0.2396 | 0.2365 | 0.1349 | 0.2423 | 0.3271 |
-| residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | extracted | 76.4 | 76.9 | 80.0 | 76.5 | 74.1 |
-| common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | extracted | 66.8 | 69.7 | 70.3 | 66.4 | 68.0 |
-| bias start-up, 1 us / 1 ms ramp (`ra_startup`) | <= 10 us | extracted, real flash17 load | 0.15 / 0.00 | 0.47 / 0.00 | 0.26 / 0.00 | 0.00 / 0.00 | 0.04 / 0.00 |
-| bias current after start-up (`ra_bias_started`) | >= 1 uA | extracted | 4.73 | 5.65 | 2.67 | 4.09 | 7.98 |
-| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | extracted | 0.0009 | 0.0113 | 0.0160 | 0.0010 | 0.0067 |
+| whole-stage conversion error at tt (`conversion_typical`) | <= 0.75 LSB6 | extracted ra | **0.7664** (open) |  |  |  |  |
+| whole-stage conversion error (`conversion`) | <= 1.0 LSB6 | extracted ra | 0.7664 | 0.7717 | 0.7715 | 0.7633 | 0.5745 |
+| power, supply and references (`power`, stretch 0.5) | <= 0.8 mW at tt | extracted ra | 0.3669 | 0.3769 | 0.2007 | 0.3649 | 0.5205 |
+| residue amplifier phase margin (`ra_phase_margin`) | >= 60 deg | extracted | 80.9 | 81.0 | 85.1 | 80.7 | 77.7 |
+| common-mode phase margin (`ra_cm_phase_margin`) | >= 60 deg | extracted | 74.8 | 76.2 | 79.5 | 73.3 | 68.7 |
+| bias start-up, 1 us / 1 ms ramp (`ra_startup`) | <= 10 us | extracted, real flash17 load | 0.69 / 0.00 | 1.43 / 0.00 | 0.69 / 0.00 | 0.27 / 0.00 | 1.02 / 0.00 |
+| bias current after start-up (`ra_bias_started`) | >= 1 uA | extracted | 4.63 | 5.45 | 2.72 | 4.02 | 7.46 |
+| departure from gain + cubic fit, input-referred (`ra_linearity`) | <= 0.6 mV | extracted | 0.0034 | 0.0453 | 0.1248 | 0.0008 | 0.0035 |
 | flash comparator offset sigma, outermost flash9, 30 samples (`comparator_offset`) | <= 10 mV | schematic | 5.5 |  |  |  |  |
-| SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.78 | 59.62 | 59.84 | 59.93 | 58.91 |
-| SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.32 | 59.20 | 59.95 | 59.10 | 57.11 |
-| calibration error at the residue edge (`calibration`) | <= 0.1 LSB | model and logic in Verilator | 0.054 | 0.054 | 0.054 | 0.054 | 0.054 |
-| model against transistors (`model_agreement`) | <= 0.1 % | model and the whole-stage run, extracted ra | 0.0329 | 0.0622 | 0.0595 | 0.0089 | 0.0194 |
+| SNDR after trim, -1 dBFS near Nyquist (`sndr_trimmed`, stretch 60) | >= 58 dB | model, extracted ra | 59.98 | 59.83 | 59.31 | 60.10 | 59.81 |
+| SNDR with the correction off (`sndr_untrimmed`, printed) |  | model, extracted ra | 59.78 | 59.55 | 59.98 | 59.86 | 59.02 |
+| calibration error at the residue edge (`calibration`) | <= 0.1 LSB | model and logic in Verilator | 0.055 | 0.055 | 0.055 | 0.054 | 0.054 |
+| model against transistors (`model_agreement`) | <= 0.1 % | model and the whole-stage run, extracted ra | 0.0373 | 0.0729 | **0.1108** (open) | 0.0158 | 0.0211 |
 | logic bench failures (`logic_bench`) | 0 | RTL in Verilator | 0 |  |  |  |  |
 | unknown outputs after reset (`logic_reset`) | 0 | RTL in Icarus | 0 |  |  |  |  |
 | route violations (`logic_route`) | 0 | OpenROAD flow | 0 |  |  |  |  |
 | setup / hold slack at slow, 5% derate (`logic_setup_slow`, `logic_hold_slow`) | >= 0 ns | OpenROAD flow | 389.22 / 0.273 |  |  |  |  |
 | setup / hold slack at fast, 5% derate (`logic_setup_fast`, `logic_hold_fast`) | >= 0 ns | OpenROAD flow | 395.58 / 0.114 |  |  |  |  |
 
+Rows of the project's own configuration for the residue amplifier (same run):
+
+| row | limit | netlist | tt | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|---|
+| smallest saturation margin in phi2, OTA and CMFB (`ra_op_margin`) | >= 50 mV | extracted | 63.5 | **9.5** | **49.2** | 53.0 | **17.8** |
+| cycles until the output common mode stays within 5 mV of vcm, 1 us ramp (`ra_cm_startup`) | <= 10 | extracted | 5 | 7 | **none** (settles at -7.5 mV) | 4 | 6 |
+| output common-mode error through a 10% supply step (`ra_supply_step`) | <= 60 mV | extracted | 15.2 | 14.3 | 26.0 | 16.7 | 11.8 |
+
 Design targets of the plan, printed beside the rows (same run):
 
 | target | plan | netlist | tt | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|
-| departure from the fit (uV) | <= 100 | extracted | 0.9 | 11.3 | 16.0 | 1.0 | 6.7 |
-| DC loop gain (dB) | >= 55 | extracted | 57.6 | 55.2 | 57.0 | 57.4 | 45.5 |
-| closed-loop gain drift from 27 C, 1.2 V (`alpha1_drift_pct` of the model, %) | <= 0.1 | model, extracted ra | 0 | -0.019 | +0.159 | -0.018 | -0.357 |
-| output common-mode error, end of phi2 (mV) | <= 5 | extracted | 5.8 | 5.3 | 1.6 | 13.1 | 3.1 |
-| amplifier noise, input-referred, .noise estimate (uV rms) | <= 90 at 105 C | extracted | 135 | 145 | 117 | 127 | 155 |
+| departure from the fit (uV) | <= 100 | extracted | 3.4 | 45.3 | 124.8 | 0.8 | 3.5 |
+| DC loop gain (dB) | >= 55 | extracted | 60.3 | 54.4 | 63.1 | 63.4 | 53.5 |
+| closed-loop gain drift from 27 C, 1.2 V (`alpha1_drift_pct` of the model, %) | <= 0.1 | model, extracted ra | 0 | -0.071 | +0.333 | +0.033 | -0.096 |
+| output common-mode error, end of phi2 (mV) | <= 5 | extracted | 2.8 | 3.7 | 4.8 | 4.2 | 3.3 |
+| amplifier noise, input-referred, .noise estimate (uV rms) | <= 90 at 105 C | extracted | 107 | 117 | 94 | 99 | 128 |
+| SNDR over 20 fixed model seeds, mean / worst (dB) |  | model, extracted ra | 60.12 / 59.99 | 60.02 / 59.89 | 59.25 / 58.93 | 60.18 / 60.06 | 59.96 / 59.83 |
 
-The drawn `ra` passes DRC and LVS (`signoff/ra.toml`, SIGNOFF PASS with both of its planted faults caught), and with its extracted netlist every transistor row is met at all five corners. The plan's targets for noise, gain drift and common-mode error are missed and stand in `signoff/pending`, as does the 60 dB SNDR stretch (58.9 to 59.9 dB in the model). At fast_hot both the amplifier noise and the gain drift after the 27 C trim hold the stretch back. Findings C1, C2, C3, C5 and C10 of the design review belong to the next revision of the residue amplifier and stand in `signoff/pending` too.
+The second amplifier takes the input common mode and the PMOS cascode gate from replicas of the tail's and the input pair's drain room (through rhigh), doubles the first stage and the Miller capacitance for noise, and replaces the common-mode control by a PMOS pair that compares the sense node with a refresh level taken from ground, with the pair's difference current on top of a fixed share. A supply step now moves the output common mode by 12 to 26 mV instead of about 245 mV, the common-mode loop starts by itself from power-up in 4 to 7 cycles, the gain drift is within 0.1% except at slow_cold, and the stage uses 0.367 mW at tt. What stays open is listed in `signoff/pending` with its figures and reasons: the saturation margin (five stacked devices do not fit 50 mV each at 105 C and 1.08 V, with the attempts in the design notes), the common-mode start at slow_cold, the agreement at slow_cold (the summing-node reset switches lost gate drive to the higher input common mode), the conversion at tt (a sample whose residue lies on a flash17 trip point), the 60 dB stretch and the noise, drift and fit targets.
 
-The whole stage is simulated once a corner. The `stage1` bench runs the stage, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement). The longest bench is `stage1`, about 14 minutes of one core a corner; the last to finish are the logic flow (on four threads) and the rerun of the model under the sample-capacitor fault.
-
-Recorded once outside CI on earlier commits (datasheet, Crossings and Mismatch): at ss with bcs passives, -40 C, and at ff with wcs passives, 105 C, every block met its rows (`make crossings` on commit c62dbc4). With the kit's mismatch models at tt (`make mismatch` on commit c62dbc4, fixed seeds), the departure from the fit stayed at or below 2.0 uV in 10 samples of `ra_linearity` and the whole stage converted with at most 0.766 LSB6 in 3 samples of `stage1`. Both predate the wire estimates of the arrays and the clocked stage-2 load, and were not run again.
+The whole stage is simulated once a corner. The `stage1` bench runs the stage from power-up, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement).
 
 ## Using it
 
@@ -75,7 +81,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, 
 | `make layout` | draws `ra` with Magic into `build/layout/ra.gds` |
 | `make trim` | the trim procedure: calibration of the model through the estimator in Verilator at 27 C and 1.2 V on each process (tt, ss, ff), written into `doc/trim_words.csv`, which the datasheet and the `model` bench read |
 | `make plots` | the datasheet's plots, from the runs that the datasheet names |
-| `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, the design-review records, and the whole stage with its references behind 30 to 300 Ohm (`make reference`) |
+| `make crossings`, `make mismatch`, `make records` | the runs recorded once outside CI (`benches/records.toml`): block benches at the crossings of passives and transistors, mismatch of the residue transfer and the whole stage, the design-review records, the whole stage with its references behind 30 to 300 Ohm (`make reference`), its power-up at slow_cold and fast_hot (`make powerup`), a supply step at tt and fast_hot (`make supply`) and the common-mode start of `ra` with a 1 ms supply ramp (`make slowramp`) |
 
 `bash .ci/run` does what CI does: `make setup` and `make test` with an empty home folder.
 
