@@ -529,3 +529,24 @@ Sign-off run ended by the logic flow
    same CPU time, and the clean-clone run of commit d2682a4 took 29.3 minutes and 175.5
    core-minutes.
 
+
+Input common mode still settling during the first samples
+   Read from the clean-clone run of commit b9c4e40 (stage1 data tables, extracted ``ra``,
+   summing nodes read 230 ns into each cycle, while the phi1e reset holds them at the
+   input common-mode node vicm): vicm comes up high after power-up and then falls
+   slowly: at slow from 562 mV at 0.73 us to 354 mV at 10.73 us, still moving by 1 mV a
+   cycle at 8 us; at slow_cold from 492 to 407 mV; at tt from 638 to 501 mV, settled
+   after about 6 us. The first normal sample (3.27 us) is therefore taken with the input
+   pair away from its final operating point, and it carries the largest difference from
+   the model at every corner: 15.5 mV of residue at slow_cold, 7.5 mV at slow, 2.8 mV at
+   tt. That one sample is most of the agreement miss at slow_cold. Cause, from the bias
+   schematic: vicm is the drain of the diode-connected PMOS replica XM12 against a sink
+   of one unit current (XM14), with 0.6 pF. The diode can source a large current but
+   only XM14 pulls vicm down, and during power-up the summing nodes (about 7 pF a side,
+   joined to vicm in phi1e) are lifted by the bottom plates, so vicm is pulled down
+   again at the unit current. The transfer bench's levels are stepped while vicm still
+   drifts, which may also explain the departure from the fit (125 uV) and the gain drift
+   (+0.333 %) at slow_cold; that was not simulated. Fix, not yet built or simulated: a
+   sink of several unit currents with the replica scaled to keep vicm's level (XM12 and
+   XM14 four times wider, R3 a quarter as long), which also lets the transfer benches
+   settle in fewer cycles.
