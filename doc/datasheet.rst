@@ -142,8 +142,9 @@ number of d1 bits set, ``u = v - (alpha3/alpha1) v^3`` and ``v = r/alpha1``. Wit
 nominal words the correction is off and the output is ``128 p + r/64`` exactly. The
 correction supports alpha1 from 1024 to 4096 (words below 2^16 are taken as 1024) and
 abs(alpha3/alpha1) up to about 1/32. Inside that range dout is within one code of the
-real-number result, and at most 0.14% of samples are one code off (10^6 random samples
-a word pair in Verilator against the real-number correction).
+real-number result. For the word pairs of the run that gave the share (10^6 random
+samples a word pair in Verilator against the real-number correction), at most 0.14% of
+samples are one code off, and near the ends of the range the share is larger.
 
 Calibration and trim
 ~~~~~~~~~~~~~~~~~~~~
@@ -397,13 +398,14 @@ total noise, input-referred (uV)           146.7    162.6    128.8      132.6   
 The calibration error (0.055 LSB) comes mostly from the mismatch of the six sequence
 units, which the estimator takes for gain. The second amplifier's loop gain of 53 to
 63 dB holds the alpha1 drift within 0.1% from the trim condition at every corner but
-slow_cold, where the closed-loop gain is 0.33% above its value at 27 C and 1.2 V. The
-cause there lies outside the loop gain and is not found yet (``signoff/pending``); it
-makes the trimmed SNDR 0.67 dB lower than the untrimmed one at slow_cold, so at that
-corner the gain drift, not the noise, holds the stretch back. At fast_hot the trimmed
-SNDR is 0.8 dB above the untrimmed one and the noise (128 uV) sets the figure. The
-stretch of 60 dB is met at fast only. With the locked seed below most of the 20 others,
-the seed spread says more about where the design lies than the locked figure.
+slow_cold, where the model's transfer, taken from the block transfer bench, is 0.33%
+above its value at 27 C and 1.2 V. That drift has not been shown on the whole stage, so
+the model's lower trimmed SNDR there (0.67 dB below the untrimmed one) is not a figure
+of the circuit; the cause of the bench's drift is not found (``signoff/pending``). At
+fast_hot the trimmed SNDR is 0.8 dB above the untrimmed one and the noise (128 uV) sets
+the figure. The stretch of 60 dB is met at fast only. With the locked seed below most
+of the 20 others, the seed spread says more about where the design lies than the locked
+figure.
 
 .. image:: correction.png
    :alt: error of the corrected residue against the amplifier input, tt and fast_hot,

@@ -66,7 +66,7 @@ Design targets of the plan, printed beside the rows (same run):
 | amplifier noise, input-referred, .noise estimate (uV rms) | <= 90 at 105 C | extracted | 107 | 117 | 94 | 99 | 128 |
 | SNDR over 20 fixed model seeds, mean / worst (dB) |  | model, extracted ra | 60.12 / 59.99 | 60.02 / 59.89 | 59.25 / 58.93 | 60.18 / 60.06 | 59.96 / 59.83 |
 
-The second amplifier takes the input common mode and the PMOS cascode gate from replicas of the tail's and the input pair's drain room (through rhigh), doubles the first stage and the Miller capacitance for noise, and replaces the common-mode control by a PMOS pair that compares the sense node with a refresh level taken from ground, with the pair's difference current on top of a fixed share. A supply step now moves the output common mode by 12 to 26 mV instead of about 245 mV, the common-mode loop starts by itself from power-up in 4 to 7 cycles, the gain drift is within 0.1% except at slow_cold, and the stage uses 0.367 mW at tt. What stays open is listed in `signoff/pending` with its figures and reasons: the saturation margin (five stacked devices do not fit 50 mV each at 105 C and 1.08 V, with the attempts in the design notes), the common-mode start at slow_cold, the agreement at slow_cold (the summing-node reset switches lost gate drive to the higher input common mode), the conversion at tt (a sample whose residue lies on a flash17 trip point), the 60 dB stretch and the noise, drift and fit targets.
+The second amplifier takes the input common mode and the PMOS cascode gate from replicas of the tail's and the input pair's drain room (through rhigh), doubles the first stage and the Miller capacitance for noise, and replaces the common-mode control by a PMOS pair that compares the sense node with a refresh level taken from ground, with the pair's difference current on top of a fixed share. A supply step now moves the output common mode by 12 to 26 mV instead of about 245 mV, the common-mode loop starts by itself from power-up in 4 to 7 cycles, the model's gain drift is within 0.1% except at slow_cold, where it comes from the block transfer bench and has not been shown on the whole stage, and the stage uses 0.367 mW at tt. What stays open is listed in `signoff/pending` with its figures and reasons: the saturation margin (five stacked devices do not fit 50 mV each at 105 C and 1.08 V, with the attempts in the design notes), the common-mode start at slow_cold, the agreement at slow_cold (the summing-node reset switches lost gate drive to the higher input common mode), the conversion at tt (a sample whose residue lies on a flash17 trip point), the 60 dB stretch and the noise, drift and fit targets.
 
 The whole stage is simulated once a corner. The `stage1` bench runs the stage from power-up, then the transfer of `ra` at the same corner, and the model takes each sample's flash code, sequence and sampling instant from the run (see the datasheet, Model, calibration and agreement).
 
