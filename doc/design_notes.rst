@@ -529,6 +529,18 @@ Sign-off run ended by the logic flow
    same CPU time, and the clean-clone run of commit d2682a4 took 29.3 minutes and 175.5
    core-minutes.
 
+Bench time-outs on a slower host
+   The clean-clone ``.ci/run`` of commit 134b796 ran on a 2.0 GHz 8-core host, where
+   every bench took about 1.6 times the CPU of the run of b9c4e40 (``stage1`` 34.7
+   minutes at tt against 20.4 to 22.5). ``ra_supply_step`` ran past its 5-minute
+   time-out at tt and one more corner, so the spec check was an error and the run
+   ended SIGNOFF FAIL; the model reached 22.1 of its 25 minutes and ``ra_linearity``
+   18.3. Cause: the time-outs had been set at about 1.5 times the CPU time on a faster
+   host, with no room for a slower one or for the rest of the sign-off beside them.
+   Fix: each is about twice the largest wall time seen on the slower host
+   (``ra_supply_step`` 15 minutes against 6.6 in the run of eece3ba, ``ra_linearity``
+   40, the model 45); the clean-clone run of eece3ba, with 10 minutes for
+   ``ra_supply_step``, passed.
 
 Input common mode still settling during the first samples
    Read from the clean-clone run of commit b9c4e40 (stage1 data tables, extracted ``ra``,
